@@ -2,15 +2,27 @@ CELLS := input_pad csa shaper trim_dac discriminator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/logic/trim_search_cosim.vvp
 CONFIG := signoff/channel.toml
+LAYOUTS := input_pad
+GDS := $(LAYOUTS:%=build/layout/%.gds)
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists logic test test-logic test-python channel signoff clean
+.PHONY: all netlists logic layouts pictures test test-logic test-python channel signoff clean
 
-all: netlists logic
+all: netlists logic layouts
 
 netlists: $(NETLISTS)
 
 build/netlist/%.spice: cells/%.sch tools/netlist.sh
 	tools/netlist.sh $< build/netlist
+
+layouts: $(GDS)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl tools/layout.sh
+	tools/layout.sh $< build/layout
+
+# committed pictures of the drawn cells
+pictures: $(GDS)
+	$(PYTHON_EXE) tools/layout_png.py doc/layout $^
 
 logic: $(COSIM)
 

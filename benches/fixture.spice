@@ -2,6 +2,11 @@
 
 .include spice/channel.spice
 
+* the cells that the front end's configuration leaves on their schematics
+.include build/netlist/shaper.spice
+.include build/netlist/trim_dac.spice
+.include build/netlist/discriminator.spice
+
 
 
 vdd vdd 0 {vdd}

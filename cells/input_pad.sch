@@ -19,7 +19,3 @@ C {lab_pin.sym} 400 0 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 440 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 440 0 0 1 {name=l8 lab=vdd}
 T {short L leaks 4 to 70 pA into the pad when hot, so the net clamp leakage flows into the input} 480 40 0 0 0.18 0.18 {}
-C {capa.sym} 840 0 0 0 {name=Cw1 m=1 value=60f}
-C {lab_pin.sym} 840 -30 0 0 {name=l9 lab=pad}
-C {lab_pin.sym} 840 30 0 0 {name=l10 lab=vss}
-T {pad metal and bond wire, estimate} 900 40 0 0 0.18 0.18 {}
