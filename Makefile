@@ -2,7 +2,7 @@ CELLS := input_pad csa shaper trim_dac discriminator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/logic/trim_search_cosim.vvp
 CONFIG := signoff/channel.toml
-LAYOUTS := input_pad
+LAYOUTS := input_pad csa
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 PYTHON_EXE ?= python3
 
@@ -17,7 +17,7 @@ build/netlist/%.spice: cells/%.sch tools/netlist.sh
 
 layouts: $(GDS)
 
-build/layout/%.gds: layout/%.tcl layout/draw.tcl tools/layout.sh
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/rows.tcl tools/layout.sh
 	tools/layout.sh $< build/layout
 
 # committed pictures of the drawn cells

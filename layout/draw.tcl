@@ -1,7 +1,10 @@
-# shared drawing procedures for the cell scripts, every coordinate in um
+# coordinates in um, snapped to the 5 nm grid
+proc grid {value} {
+    return [format %.3f [expr {round($value * 200) / 200.0}]]
+}
 
 proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     paint $layer
 }
 
@@ -40,7 +43,6 @@ proc stack {from to x y w h} {
 
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
-    box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
     port make
 }
@@ -53,7 +55,7 @@ proc device {name type x y args} {
     set cell [magic::gencell_makecell sky130::$type {*}$params]
     load $::top
     box values 0 0 0 0
-    box position ${x}um ${y}um
+    box position [grid $x]um [grid $y]um
     getcell $cell child 0 0
     identify $name
     set bbox [cellname list property $cell FIXED_BBOX]

@@ -5,7 +5,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 800
+LONGEST = 900
+LEAST_SCALE = 4.0
 
 # layers shown, so that the pad's glass and the implants do not hide the wiring
 SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44),
@@ -29,8 +30,10 @@ def render(gds, png, properties):
     view.max_hier()
     view.zoom_fit()
     box = view.active_cellview().layout().top_cell().dbbox()
-    height = max(1, round(WIDTH * box.height() / box.width()))
-    view.save_image_with_options(png, WIDTH, height, 0, 0, 0, db.DBox(), False)
+    scale = max(LONGEST / max(box.width(), box.height()), LEAST_SCALE)
+    width = max(1, round(box.width() * scale))
+    height = max(1, round(box.height() * scale))
+    view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
 
 
 def main(argv):
