@@ -27,20 +27,6 @@ proc via {type x1 y1 x2 y2} {
     rect $type $x1 $y1 $x2 $y2
 }
 
-# a stack of contacts from layer "from" up to layer "to", each cut sized w by h at x y
-proc stack {from to x y w h} {
-    set order {li m1 m2 m3 m4 m5}
-    set cuts {mcon via1 via2 via3 via4}
-    set first [lsearch $order $from]
-    set last [lsearch $order $to]
-    for {set i $first} {$i < $last} {incr i} {
-        set cut [lindex $cuts $i]
-        set cw [expr {$cut eq "via4" ? max($w, 1.18) : $w}]
-        set ch [expr {$cut eq "via4" ? max($h, 1.18) : $h}]
-        via $cut [expr {$x - $cw / 2.0}] [expr {$y - $ch / 2.0}] [expr {$x + $cw / 2.0}] [expr {$y + $ch / 2.0}]
-    }
-}
-
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
@@ -70,7 +56,9 @@ proc device {name type x y args} {
 # Finger geometry as the kit's mos generator draws it: contact strips at a
 # pitch of l + 0.29, even strips on one net and odd strips on the other, gate
 # contacts 0.275 (nfet) or 0.32 (pfet) beyond the channel, alternating
-# bottom and top by finger when l is under 0.26.
+# bottom and top by finger when l is under 0.26. It holds only with gate
+# contacts on both sides: with one side, the generator shifts the device off
+# its origin, and rows.tcl measures the drawn cell instead.
 proc mos_terminals {type x y params} {
     set w [dict get $params w]
     set l [dict get $params l]

@@ -1,4 +1,3 @@
-"""Writes a PNG of each drawn cell: layout_png.py OUTDIR CELL.gds [CELL.gds ...]"""
 import os
 import sys
 
@@ -8,7 +7,7 @@ import klayout.lay as lay
 LONGEST = 900
 LEAST_SCALE = 4.0
 
-# layers shown, so that the pad's glass and the implants do not hide the wiring
+# drawn layers only, since the implants would hide the wiring
 SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44),
          (70, 20), (70, 44), (71, 20), (71, 44), (72, 20), (89, 44), (75, 20), (76, 20), (94, 20),
          (66, 44), (66, 13), (43, 20)}
