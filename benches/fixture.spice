@@ -2,6 +2,9 @@
 
 .include spice/channel.spice
 
+* node guesses for the operating point, one set for each process
+.include spice/channel.nodeset
+
 * the cells that the front end's configuration leaves on their schematics
 .include build/netlist/shaper.spice
 .include build/netlist/trim_dac.spice

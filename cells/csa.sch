@@ -42,12 +42,12 @@ C {lab_pin.sym} 1680 -30 0 0 {name=l17 lab=xd}
 C {lab_pin.sym} 1680 30 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 1660 0 0 0 {name=l19 lab=vss}
 T {degeneration, 50 mV, all the headroom at ss_cold allows} 1740 40 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 220 0 0 {name=Mf W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 220 0 0 {name=Mfa W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l20 lab=in}
 C {lab_pin.sym} -20 220 0 0 {name=l21 lab=vgf}
-C {lab_pin.sym} 20 250 0 1 {name=l22 lab=out}
+C {lab_pin.sym} 20 250 0 1 {name=l22 lab=fm}
 C {lab_pin.sym} 20 220 0 1 {name=l23 lab=vss}
-T {feedback device in weak inversion, long L for the lowest drain noise, copied 100 times by the pole-zero network} 60 260 0 0 0.18 0.18 {}
+T {feedback stack, top; three long devices in series have about 2qI of drain noise in the models, one alone 1.6 times; copied 100 times by the pole-zero network} 60 260 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 220 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 420 190 0 0 {name=l24 lab=in}
 C {lab_pin.sym} 420 250 0 0 {name=l25 lab=out}
@@ -169,18 +169,18 @@ C {lab_pin.sym} 440 1100 0 1 {name=l100 lab=vss}
 T {10 uA through the pmos cascode bias} 480 1140 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1100 0 0 {name=MR1 W=10 L=0.3 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 1130 0 1 {name=l101 lab=xr}
-C {lab_pin.sym} 820 1100 0 0 {name=l102 lab=vinr}
+C {lab_pin.sym} 820 1100 0 0 {name=l102 lab=vir}
 C {lab_pin.sym} 860 1070 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 860 1100 0 1 {name=l104 lab=vdd}
 T {replica of one input finger at equal current density} 900 1140 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 1100 0 0 {name=MR3 W=5 L=0.3 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1130 0 1 {name=l105 lab=vinr}
+C {lab_pin.sym} 1280 1130 0 1 {name=l105 lab=vir}
 C {lab_pin.sym} 1240 1100 0 0 {name=l106 lab=vcpf}
 C {lab_pin.sym} 1280 1070 0 1 {name=l107 lab=xr}
 C {lab_pin.sym} 1280 1100 0 1 {name=l108 lab=vdd}
 T {cascode so the replica sees the input device's drain voltage} 1320 1140 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1680 1100 0 0 {name=R1 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1680 1070 0 0 {name=l109 lab=vinr}
+C {lab_pin.sym} 1680 1070 0 0 {name=l109 lab=vir}
 C {lab_pin.sym} 1680 1130 0 0 {name=l110 lab=vsr}
 C {lab_pin.sym} 1660 1100 0 0 {name=l111 lab=vss}
 T {150 mV servo reference below the replica} 1740 1140 0 0 0.18 0.18 {}
@@ -257,9 +257,9 @@ T {about 100 nA for the clamp reference} 480 1800 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1760 0 0 {name=MC2 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 1730 0 1 {name=l158 lab=vcl}
 C {lab_pin.sym} 820 1760 0 0 {name=l159 lab=vcl}
-C {lab_pin.sym} 860 1790 0 1 {name=l160 lab=out}
+C {lab_pin.sym} 860 1790 0 1 {name=l160 lab=cm}
 C {lab_pin.sym} 860 1760 0 1 {name=l161 lab=vss}
-T {clamp reference, same device as the feedback device} 900 1800 0 0 0.18 0.18 {}
+T {clamp reference, top; a copy of the feedback stack so the clamp sets the same current} 900 1800 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 1760 0 0 {name=MC3 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 1730 0 1 {name=l162 lab=vdd}
 C {lab_pin.sym} 1240 1760 0 0 {name=l163 lab=vcl}
@@ -282,12 +282,12 @@ C {lab_pin.sym} 400 1980 0 0 {name=l173 lab=rst}
 C {lab_pin.sym} 440 2010 0 1 {name=l174 lab=vcnf}
 C {lab_pin.sym} 440 1980 0 1 {name=l175 lab=vss}
 T {bypass while rst is high} 480 2020 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1980 0 0 {name=MPR3 W=0.42 L=19 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1980 0 0 {name=MPR3 W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 1950 0 1 {name=l176 lab=vcp}
-C {lab_pin.sym} 820 1980 0 0 {name=l177 lab=vdd}
+C {lab_pin.sym} 820 1980 0 0 {name=l177 lab=gqc}
 C {lab_pin.sym} 860 2010 0 1 {name=l178 lab=vcpf}
 C {lab_pin.sym} 860 1980 0 1 {name=l179 lab=vss}
-T {long channel resistor, filters the pmos cascode gate; L of 20 has no model at ss, -10 C} 900 2020 0 0 0.18 0.18 {}
+T {pseudo-resistor, about 130 Mohm, keeps the pmos bias chain's noise off the cascode gate} 900 2020 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1980 0 0 {name=C6 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260 1950 0 0 {name=l180 lab=vdd}
 C {lab_pin.sym} 1260 2010 0 0 {name=l181 lab=vcpf}
@@ -298,11 +298,67 @@ C {lab_pin.sym} 1660 1980 0 0 {name=l183 lab=rst}
 C {lab_pin.sym} 1700 2010 0 1 {name=l184 lab=vcpf}
 C {lab_pin.sym} 1700 1980 0 1 {name=l185 lab=vss}
 T {bypass while rst is high} 1740 2020 0 0 0.18 0.18 {}
-C {capa.sym} 0 2200 0 0 {name=Cw1 m=1 value=20f}
-C {lab_pin.sym} 0 2170 0 0 {name=l186 lab=in}
-C {lab_pin.sym} 0 2230 0 0 {name=l187 lab=vss}
-T {input wiring, estimate} 60 2240 0 0 0.18 0.18 {}
-C {capa.sym} 420 2200 0 0 {name=Cw2 m=1 value=30f}
-C {lab_pin.sym} 420 2170 0 0 {name=l188 lab=out}
-C {lab_pin.sym} 420 2230 0 0 {name=l189 lab=vss}
-T {output wiring, estimate} 480 2240 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2200 0 0 {name=Mfb W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l186 lab=fm}
+C {lab_pin.sym} -20 2200 0 0 {name=l187 lab=vgf}
+C {lab_pin.sym} 20 2230 0 1 {name=l188 lab=fn}
+C {lab_pin.sym} 20 2200 0 1 {name=l189 lab=vss}
+T {feedback stack, middle} 60 2240 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 2200 0 0 {name=Mfc W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 2170 0 1 {name=l190 lab=fn}
+C {lab_pin.sym} 400 2200 0 0 {name=l191 lab=vgf}
+C {lab_pin.sym} 440 2230 0 1 {name=l192 lab=out}
+C {lab_pin.sym} 440 2200 0 1 {name=l193 lab=vss}
+T {feedback stack, bottom} 480 2240 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 2200 0 0 {name=MC2b W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 2170 0 1 {name=l194 lab=cm}
+C {lab_pin.sym} 820 2200 0 0 {name=l195 lab=vcl}
+C {lab_pin.sym} 860 2230 0 1 {name=l196 lab=cn}
+C {lab_pin.sym} 860 2200 0 1 {name=l197 lab=vss}
+T {clamp reference, middle} 900 2240 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 2200 0 0 {name=MC2c W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1280 2170 0 1 {name=l198 lab=cn}
+C {lab_pin.sym} 1240 2200 0 0 {name=l199 lab=vcl}
+C {lab_pin.sym} 1280 2230 0 1 {name=l200 lab=out}
+C {lab_pin.sym} 1280 2200 0 1 {name=l201 lab=vss}
+T {clamp reference, bottom} 1320 2240 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 2200 0 0 {name=MQ6 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 2230 0 1 {name=l202 lab=gqv}
+C {lab_pin.sym} 1660 2200 0 0 {name=l203 lab=vpq}
+C {lab_pin.sym} 1700 2170 0 1 {name=l204 lab=vdd}
+C {lab_pin.sym} 1700 2200 0 1 {name=l205 lab=vdd}
+T {about 50 pA into the replica filter's bias diode} 1740 2240 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2420 0 0 {name=MRV W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2390 0 1 {name=l206 lab=gqv}
+C {lab_pin.sym} -20 2420 0 0 {name=l207 lab=gqv}
+C {lab_pin.sym} 20 2450 0 1 {name=l208 lab=vir}
+C {lab_pin.sym} 20 2420 0 1 {name=l209 lab=vss}
+T {replica of the pseudo-resistor, source on the replica node} 60 2460 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 2420 0 0 {name=MPV W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 2390 0 1 {name=l210 lab=vir}
+C {lab_pin.sym} 400 2420 0 0 {name=l211 lab=gqv}
+C {lab_pin.sym} 440 2450 0 1 {name=l212 lab=vinr}
+C {lab_pin.sym} 440 2420 0 1 {name=l213 lab=vss}
+T {pseudo-resistor, about 500 Mohm, keeps the bias chain's noise off the shaper's reference} 480 2460 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2420 0 0 {name=C7 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 2390 0 0 {name=l214 lab=vinr}
+C {lab_pin.sym} 840 2450 0 0 {name=l215 lab=vss}
+T {3.2 pF, filter corner near 100 Hz} 900 2460 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2420 0 0 {name=MBY4 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 2390 0 1 {name=l216 lab=vir}
+C {lab_pin.sym} 1240 2420 0 0 {name=l217 lab=rst}
+C {lab_pin.sym} 1280 2450 0 1 {name=l218 lab=vinr}
+C {lab_pin.sym} 1280 2420 0 1 {name=l219 lab=vss}
+T {bypass while rst is high} 1320 2460 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 2420 0 0 {name=MQ7 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 2450 0 1 {name=l220 lab=gqc}
+C {lab_pin.sym} 1660 2420 0 0 {name=l221 lab=vpq}
+C {lab_pin.sym} 1700 2390 0 1 {name=l222 lab=vdd}
+C {lab_pin.sym} 1700 2420 0 1 {name=l223 lab=vdd}
+T {0.2 nA into the cascode filter's bias diode} 1740 2460 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2640 0 0 {name=MRC W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2610 0 1 {name=l224 lab=gqc}
+C {lab_pin.sym} -20 2640 0 0 {name=l225 lab=gqc}
+C {lab_pin.sym} 20 2670 0 1 {name=l226 lab=vcp}
+C {lab_pin.sym} 20 2640 0 1 {name=l227 lab=vss}
+T {replica of the pseudo-resistor, source on the cascode bias} 60 2680 0 0 0.18 0.18 {}
