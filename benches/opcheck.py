@@ -10,7 +10,7 @@ from benchlib import (CHANNEL_INSTANCES, MeasurementError, check_levels, command
 
 # instances that must be saturated; diodes, switches, logic and the MOS resistors are left out
 SATURATED = {
-    "csa": ["XM1", "XM2", "XM3", "XM4", "XMf", "XMR1", "XMR3", "XMN2", "XMN3", "XMB1", "XMB2",
+    "csa": ["XM1", "XM2", "XM3", "XM4", "XMfa", "XMR1", "XMR3", "XMN2", "XMN3", "XMB1", "XMB2",
             "XMB3", "XMS1", "XMS2", "XMS3", "XMS6", "XMS7", "XMS9", "XMC1"],
     "shaper": ["XM11", "XM12", "XM13", "XM14", "XM13c", "XM14c", "XM18a", "XM18b", "XM18ac", "XM18bc",
                "XM15", "XM16", "XM17", "XM21", "XM22", "XM23", "XM24", "XM23c", "XM24c", "XM28a", "XM28b",

@@ -248,12 +248,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1760 0 0 {name=C3 model=cap_mim_m3_1 W=50 L=
 C {lab_pin.sym} 0 1730 0 0 {name=l152 lab=vgf}
 C {lab_pin.sym} 0 1790 0 0 {name=l153 lab=vss}
 T {servo integrator, 5 pF} 60 1800 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1760 0 0 {name=MC1 W=0.42 L=10 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1760 0 0 {name=MC1 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1790 0 1 {name=l154 lab=vcl}
 C {lab_pin.sym} 400 1760 0 0 {name=l155 lab=ib}
 C {lab_pin.sym} 440 1730 0 1 {name=l156 lab=vdd}
 C {lab_pin.sym} 440 1760 0 1 {name=l157 lab=vdd}
-T {about 100 nA for the clamp reference} 480 1800 0 0 0.18 0.18 {}
+T {about 45 nA for the clamp reference; at 90 nA the three-device clamp stack left it unsaturated at ff_hot} 480 1800 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1760 0 0 {name=MC2 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 1730 0 1 {name=l158 lab=vcl}
 C {lab_pin.sym} 820 1760 0 0 {name=l159 lab=vcl}
