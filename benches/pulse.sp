@@ -2,7 +2,8 @@ pulse shape and idle power, 2200 electrons
 .param ileak=1n
 .include benches/fixture.spice
 
-* threshold 90 mV below the baseline as in operation, peaking code 2, trim code 32, reset low
+* threshold 90 mV below the baseline as in operation, trim code 32, reset low,
+* peaking code chosen below
 vvthr vthr_source 0 0.91
 rvthr vthr_source vthr 100
 vtp1 tp1_source 0 {vdd}
@@ -23,6 +24,8 @@ chit hit 0 5f
 
 * 2200 electrons in 10 ns, centred at 10.0055 us
 ihit 0 pad pulse 0 35.25n 10u 1n 1n 9n 1
+
+.include benches/peaking_code.spice
 
 .control
 set num_threads=1
