@@ -85,6 +85,10 @@ if above < below
   let margin = above
 end
 
+* the signed residual is positive when the trimmed input sits on the side that trips
+* the discriminator, so that hit is already high with the threshold at vbl
+let offset_signed_mv = -1e3 * offset
+
 let range_margin_mv = 1e3 * margin
 let offset_trimmed_mv = 1e3 * abs(offset)
 let sh_move_uv = 1e6 * move_max
@@ -94,5 +98,6 @@ echo "step_mv = $&step_mv"
 echo "sh_move_uv = $&sh_move_uv"
 echo "range_margin_mv = $&range_margin_mv"
 echo "offset_trimmed_mv = $&offset_trimmed_mv"
+echo "offset_signed_mv = $&offset_signed_mv"
 .endc
 .end
