@@ -1,6 +1,6 @@
 CELLS := input_pad csa shaper trim_dac discriminator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-COSIM := build/logic/trim_search_cosim.vvp
+COSIM := build/logic/trim_search_cosim.so
 CONFIG := signoff/channel.toml
 
 .PHONY: all netlists logic test test-logic test-python channel signoff clean
@@ -14,9 +14,14 @@ build/netlist/%.spice: cells/%.sch tools/netlist.sh
 
 logic: $(COSIM)
 
+# the benches' search for d_cosim; Verilator's library, unlike Icarus's, restarts with every
+# analysis of an ngspice session. vlnggen names the library after its first .v argument.
 $(COSIM): rtl/trim_search.sv rtl/trim_search_cosim.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $^
+	rm -rf build/logic/verilated
+	mkdir -p build/logic/verilated
+	printf '`include "trim_search.sv"\n`include "trim_search_cosim.sv"\n' > build/logic/verilated/trim_search_cosim.v
+	cd build/logic/verilated && ngspice vlnggen +incdir+$(CURDIR)/rtl trim_search_cosim.v
+	cp build/logic/verilated/trim_search_cosim.so $@
 
 build/logic/trim_search_tb.vvp: rtl/trim_search.sv tests/logic/trim_search_tb.sv
 	mkdir -p $(dir $@)

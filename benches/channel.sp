@@ -3,8 +3,8 @@ channel, start-up search then hits at 4, 8 and 10 keV and a quiet stretch
 .include benches/fixture.spice
 .include benches/logic.spice
 
-* peaking code 2, reset low; the threshold sits at the baseline for the search
-* and then 90 mV below it
+* reset low, peaking code chosen below; the threshold sits at the baseline for the
+* search and then 90 mV below it
 vtp1 tp1_source 0 {vdd}
 rtp1 tp1_source tp1 1k
 vtp0 tp0_source 0 0
@@ -19,6 +19,8 @@ chit hit 0 5f
 ihit 0 pad pwl 0 0 40u 0 40.001u 17.78n 40.01u 17.78n 40.011u 0
 + 60u 0 60.001u 35.57n 60.01u 35.57n 60.011u 0
 + 80u 0 80.001u 44.54n 80.01u 44.54n 80.011u 0
+
+.include benches/peaking_code.spice
 
 .control
 set num_threads=1

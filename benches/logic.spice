@@ -1,4 +1,6 @@
-* start-up search in the loop: trim_search through d_cosim in Icarus
+* start-up search in the loop: trim_search through d_cosim, built by Verilator
+* Icarus's library for d_cosim starts only once in an ngspice session, so the first analysis
+* of a deck would be its only one with a working search. Verilator's restarts with each.
 
 * 2 MHz clock and the logic reset, released at 1 us
 vclk clk_source 0 pulse 0 {vdd} 0 2n 2n 248n 500n
@@ -12,7 +14,7 @@ abridge_in [clk rst_n hit] [clk_d rst_n_d hit_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 asearch [clk_d rst_n_d hit_d] [d5_d d4_d d3_d d2_d d1_d d0_d half_d done_d] search
-.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/trim_search_cosim.vvp"]
+.model search d_cosim simulation="$ROOT/build/logic/trim_search_cosim.so"
 
 abridge_out [d5_d d4_d d3_d d2_d d1_d d0_d half_d done_d]
 + [d5_source d4_source d3_source d2_source d1_source d0_source half_source done] from_logic
