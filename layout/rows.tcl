@@ -9,7 +9,7 @@ set rows {}
 set wide {}
 
 proc mos {name type w l nf nets args} {
-    set ::spec($name) [dict merge {flip 0 swap 0 stack 0 guard 1} \
+    set ::spec($name) [dict merge {flip 0 swap 0 stack 0 guard 1 inner {}} \
         [dict create kind mos type $type w $w l $l nf $nf nets $nets] $args]
 }
 
@@ -68,6 +68,14 @@ proc measure {name} {
         set pitch [expr {$l + 0.29}]
         set x0 [expr {-$nf / 2.0 * $pitch}]
         lassign [paint_box $cell metal1 [expr {$x0 - 0.01}] -100 [expr {$x0 + 0.01}] 100] - sy1 - sy2
+        set inner [dict get $s inner]
+        if {[dict get $s swap]} {set inner [lreverse $inner]}
+        set labels {}
+        set i 0
+        foreach net $inner {
+            incr i
+            lappend labels [list $net [expr {$x0 + $i * $pitch}] [expr {$sy1 + 0.1}] [expr {$sy2 - 0.1}]]
+        }
         set side [expr {$flip ? "up" : "down"}]
         set other [expr {$flip ? "down" : "up"}]
         set start [expr {$flip ? $sy2 - 0.1 : $sy1 + 0.1}]
@@ -107,7 +115,7 @@ proc measure {name} {
         } else {
             set ext {}
         }
-        return [dict create cell $cell ext $ext terms $terms rects $rects pitch $pitch nf $nf]
+        return [dict create cell $cell ext $ext terms $terms rects $rects labels $labels pitch $pitch nf $nf]
     }
     if {$kind eq "res"} {
         set type sky130_fd_pr__[dict get $s type]
@@ -129,7 +137,7 @@ proc measure {name} {
         lappend rects [list m1 [expr {-$rx - 0.115}] [expr {$cy - 0.145}] [expr {-$rx + 0.115}] [expr {$cy + 0.145}]]
         lappend terms [riser $b [expr {-$rx}] $cy [expr {$flip ? "up" : "down"}] m1]
         set ext [list [expr {-$rx - 0.6}] [expr {-$ry - 0.6}] [expr {$rx + 0.6}] [expr {$ry + 0.6}]]
-        return [dict create cell $cell ext $ext terms $terms rects $rects]
+        return [dict create cell $cell ext $ext terms $terms rects $rects labels {}]
     }
     # a capacitor: the top plate climbs to metal 3 beside the bottom plate
     set cell [generate sky130_fd_pr__cap_mim_m3_1 [dict create w [dict get $s w] l [dict get $s l]]]
@@ -158,7 +166,7 @@ proc measure {name} {
         lappend terms [riser $bottom $bx [expr {$py1 + 0.1}] down m3]
         set ext [list [expr {$px1 - 0.6}] [expr {$py1 - 0.6}] [expr {$px2 + 0.6}] [expr {$via + 1.2}]]
     }
-    return [dict create cell $cell ext $ext terms $terms rects $rects]
+    return [dict create cell $cell ext $ext terms $terms rects $rects labels {}]
 }
 
 # a row entry is a device name, or "group NAME ..." for devices drawn without
@@ -167,13 +175,15 @@ proc block {entry} {
     if {[lindex $entry 0] ne "group"} {
         set geometry [measure $entry]
         return [dict create ext [dict get $geometry ext] terms [dict get $geometry terms] \
-            rects [dict get $geometry rects] cells [list [list [dict get $geometry cell] 0 0]] rings {}]
+            rects [dict get $geometry rects] labels [dict get $geometry labels] \
+            cells [list [list [dict get $geometry cell] 0 0]] rings {}]
     }
     set names [lrange $entry 1 end]
     set origin 0
     set previous 0
     set terms {}
     set rects {}
+    set labels {}
     set cells {}
     foreach name $names {
         dict set ::spec($name) guard 0
@@ -190,6 +200,10 @@ proc block {entry} {
         foreach rect [dict get $geometry rects] {
             lassign $rect layer x1 y1 x2 y2
             lappend rects [list $layer [expr {$x1 + $origin}] $y1 [expr {$x2 + $origin}] $y2]
+        }
+        foreach label [dict get $geometry labels] {
+            lassign $label net x y1 y2
+            lappend labels [list $net [expr {$x + $origin}] $y1 $y2]
         }
     }
     set first [lindex $names 0]
@@ -208,7 +222,7 @@ proc block {entry} {
     lappend terms [riser [lindex [dict get $s nets] 3] [expr {$cx - $rx}] $cy [expr {$flip ? "up" : "down"}] m1]
     set ext [list [expr {$cx - $rx - 0.6}] [expr {-$ry - 0.6}] [expr {$cx + $rx + 0.6}] [expr {$ry + 0.6}]]
     set pmos [string match pfet* [dict get $s type]]
-    return [dict create ext $ext terms $terms rects $rects cells $cells \
+    return [dict create ext $ext terms $terms rects $rects labels $labels cells $cells \
         rings [list [list $cx $rx $ry $pmos]]]
 }
 
@@ -248,8 +262,8 @@ proc by_rank {a b} {
 # and guard ring is brought out on metal 1 (metal 3 for capacitor plates) into
 # the channel below or above its row, where each net has a metal 2 track. A net
 # on more than one track, or named in reaches with the heights it must reach,
-# gets a metal 3 spine from x = spine0 rightward. Returns the spine positions
-# and the top of the last channel.
+# gets a metal 3 spine in a column from x = spine0 rightward. Returns the spine
+# positions and the top of the last channel.
 proc build {x0 x1 y0 spine0 {reaches {}} {spine_order {}}} {
     global track_space channel_margin block_gap spine_space
 
@@ -308,23 +322,44 @@ proc build {x0 x1 y0 spine0 {reaches {}} {spine_order {}}} {
         foreach item $order {dict lappend tracks [lindex $item 0] $c}
     }
 
-    # spines for every net on more than one track
+    # spines for every net on more than one track; nets whose channels do not
+    # overlap share a column, and the nets of spine_order take the last columns
     set spines {}
     set spined [dict keys $reaches]
     foreach net [dict keys $tracks] {
         if {[llength [dict get $tracks $net]] > 1 && $net ni $spined} {lappend spined $net}
     }
-    set first {}
-    foreach net [lsort $spined] {
-        if {$net ni $spine_order} {lappend first $net}
+    set spans {}
+    foreach net $spined {
+        set channels {}
+        if {[dict exists $tracks $net]} {set channels [dict get $tracks $net]}
+        if {[dict exists $reaches $net]} {lappend channels -1}
+        lappend spans [list $net [tcl::mathfunc::min {*}$channels] [tcl::mathfunc::max {*}$channels]]
+    }
+    set columns {}
+    foreach span [lsort -integer -index 1 [lsort -index 0 $spans]] {
+        lassign $span net low high
+        if {$net in $spine_order} continue
+        set found 0
+        for {set i 0} {$i < [llength $columns]} {incr i} {
+            lassign [lindex $columns $i] top nets
+            if {$top < $low} {
+                lset columns $i [list $high [concat $nets $net]]
+                set found 1
+                break
+            }
+        }
+        if {!$found} {lappend columns [list $high $net]}
+    }
+    foreach net $spine_order {
+        if {$net in $spined} {lappend columns [list {} $net]}
     }
     set x $spine0
     set previous 0
-    foreach net [concat $first $spine_order] {
-        if {$net ni $spined} continue
-        set w [width $net spine]
+    foreach column $columns {
+        set w [tcl::mathfunc::max {*}[lmap net [lindex $column 1] {width $net spine}]]
         if {$previous} {set x [expr {$x + ($previous + $w) / 2.0 + $spine_space}]}
-        dict set spines $net $x
+        foreach net [lindex $column 1] {dict set spines $net $x}
         set previous $w
     }
     if {$x + $previous / 2.0 > $::right} {error "spines end at x = [expr {$x + $previous / 2.0}]"}
@@ -377,6 +412,11 @@ proc build {x0 x1 y0 spine0 {reaches {}} {spine_order {}}} {
             foreach rect [dict get $b rects] {
                 lassign $rect layer rx1 ry1 rx2 ry2
                 rect $layer [expr {$bx + $rx1}] [expr {$by + $ry1}] [expr {$bx + $rx2}] [expr {$by + $ry2}]
+            }
+            foreach label [dict get $b labels] {
+                lassign $label net lx ly1 ly2
+                rect m1 [expr {$bx + $lx - 0.115}] [expr {$by + $ly1}] [expr {$bx + $lx + 0.115}] [expr {$by + $ly2}]
+                label $net c m1
             }
             foreach term [dict get $b terms] {
                 set net [dict get $term net]
@@ -456,7 +496,8 @@ proc bank {y0 caps} {
     set plane {}
     foreach cap $caps {
         lassign $cap name top bottom w l lower
-        set rows [expr {int(ceil($w * $l / (3 * 22.5 * 30.0)))}]
+        # a single row has no top plate strap beyond its edge, so every cap gets two rows or more
+        set rows [expr {max(2, int(ceil($w * $l / (3 * 22.5 * 30.0))))}]
         set unit [expr {round($w * $l / (3 * 22.5 * $rows) * 100) / 100.0}]
         set cell [generate sky130_fd_pr__cap_mim_m3_1 [dict create w 22.5 l $unit ny $rows]]
         lassign [paint_box $cell metal3 -100 -400 100 400] px1 py1 px2 py2
