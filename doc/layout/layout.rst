@@ -28,10 +28,12 @@ editing its line and its row:
   below lie in the lower half of a channel and tracks from the row above in
   the upper half, so risers never cross.
 * A net on more than one track is joined by a vertical metal 3 spine at the
-  right edge of the cell.
+  right edge of the cell. Spines whose channels do not overlap share a column.
 * Capacitor plates reach their channel on metal 3.
 * ``stack 1`` draws the fingers of a device in series under one gate, as a
-  stack of feedback devices needs.
+  stack of feedback devices needs. ``inner`` names the strips between the
+  fingers with labels on metal 1 in the top cell, so the extracted netlist
+  keeps the names of the stack's inner nets.
 
 Input pad
 ---------
@@ -92,23 +94,55 @@ CSA
 .. image:: csa.png
    :width: 150
 
-The filter and servo capacitors fill the lower 291 um of the cell. Each is an
-array of 22.5 um wide MIM units in three columns (C4 in 15 units of 29.63 um,
-C3, C5 and C6 in 6 units of 18.52 um each), so that the array spans the
-column. The bottom plates of C4, C5 and C3 are all on ``vss`` and share one
-metal 3 plane. Each plate is collected by a metal 4 bar and climbs on metal 5
-over the bank to the spine of its net.
+The filter and servo capacitors fill the lower 318 um of the cell. Each is an
+array of 22.5 um wide MIM units in three columns, at least two rows high so
+that the generator straps the top plates of a column:
 
-The transistor rows lie above the bank, with the input device at the top,
-nearest the pad. From the top down they are:
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - Top plate
+     - Bottom plate
+     - Units
+   * - C4 (100 um by 100 um)
+     - ``vbnf``
+     - ``vss``
+     - 15 of 22.5 um by 29.63 um
+   * - C5 (50 um by 50 um)
+     - ``vcnf``
+     - ``vss``
+     - 6 of 22.5 um by 18.52 um
+   * - C3 (50 um by 50 um)
+     - ``vgf``
+     - ``vss``
+     - 6 of 22.5 um by 18.52 um
+   * - C7 (40 um by 40 um)
+     - ``vinr``
+     - ``vss``
+     - 6 of 22.5 um by 11.85 um
+   * - C6 (50 um by 50 um)
+     - ``vdd``
+     - ``vcpf``
+     - 6 of 22.5 um by 18.52 um
+
+They are stacked from the bottom in the order of the table. The bottom plates
+on ``vss`` share one metal 3 plane. Each plate is collected by a metal 4 bar
+and climbs on metal 5 over the bank to the spine of its net.
+
+The transistor rows lie above the bank, with the input device near the top,
+closest to the pad. From the top down they are:
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Devices
+   * - clamp
+     - MC3, MC1
    * - feedback
-     - Mf, MC2, MC3, MC1
+     - the feedback stack (Mfa, Mfb, Mfc) and its clamp copy (MC2, MC2b,
+       MC2c), one group
    * - input
      - D1, M1, MR1, D2 (one group), C1, C2
    * - PMOS cascode
@@ -119,20 +153,30 @@ nearest the pad. From the top down they are:
      - M4 in two halves of 15 fingers (M4A, M4B), one row each
    * - resistors
      - R2, R1, R3, MN4, MN2, MN3
-   * - bias and servo
-     - four rows of the remaining devices
+   * - bias, servo and filters
+     - five rows of the remaining devices, with the four reset switches
+       (MBY, MBY2, MBY3, MBY4) in one row
 
 M1 and its replica MR1 share one diffusion with 10 um by 0.3 um fingers at one
 pitch. The dummy D1 closes the row on the M1 side with every terminal on
 ``vdd``, and D2 closes it on the MR1 side with drain, gate and source on
-``xr``, so both draw no current and LVS drops them. The feedback device Mf
-sits beside its clamp copy MC2, with MC3 next to it. C1 sits in the input row
-with its top plate reaching up to the ``in`` track and its bottom plate down
-to the ``out`` track, so it lies between the two wires. The ``in`` track runs
-only in the channel between the feedback and input rows, between ``vinr`` and
-``vcl``, and has no spine. Four tracks lie between it and the ``out`` track of
-that channel. The supplies and the main branch (``x1``, ``out``, ``x2``, ``xd``) use
-0.5 um tracks and 0.6 um spines.
+``xr``, so both draw no current and LVS drops them.
+
+The feedback stack and its clamp copy are six 0.42 um by 8 um fingers of
+nfet_01v8_lvt in one diffusion. The two stacks meet on a shared ``out`` strip,
+so the strips read ``in``, ``fm``, ``fn``, ``out``, ``cn``, ``cm``, ``vcl``
+from left to right. The four inner strips carry labels of their nets, so the
+operating-point guesses of the channel reach them by name in the extracted
+netlist. MC3, whose gate is ``vcl`` and whose source is ``vgf``, sits in the
+row above.
+
+C1 sits in the input row with its top plate reaching up to the ``in`` track and
+its bottom plate down to the ``out`` track, so it lies between the two wires.
+The ``in`` track runs only in the channel between the input and feedback rows,
+between ``vir`` and ``vcl``, and has no spine. Two tracks (``vcl`` and
+``vss``) lie between it and the ``out`` track of that channel. The supplies
+and the main branch (``x1``, ``out``, ``x2``, ``xd``) use 0.5 um tracks and
+0.6 um spines.
 
 .. list-table::
    :header-rows: 1
@@ -142,24 +186,67 @@ that channel. The supplies and the main branch (``x1``, ``out``, ``x2``, ``xd``)
      - Place
    * - ``in``
      - metal 2
-     - left end of its track, near the top edge
+     - left end of its track, below the feedback row
    * - ``cal``
      - metal 2
      - its track beside C2
    * - ``rst``
      - metal 2
-     - its track below the three reset switches
+     - its track above the four reset switches
    * - ``out``, ``vgf``, ``vinr``, ``ib``, ``vdd``, ``vss``
      - metal 3
      - top end of the net's spine
 
-The CSA is not yet in either configuration, because its schematic still holds
-the estimated wire loads Cw1 and Cw2. It was checked by ``signoff run`` with
-``--only drc,lvs,pex`` on a copy of ``signoff/frontend.toml`` that gives csa
-its layout. Both DRC decks find no violation, and every device and port
-matches, but the LVS item fails on the two ideal capacitors. The cell measures
-74.36 um by 510.6 um (37968 um²). Magic extracts 3072 fF of wiring
-capacitance, most of it the fringe of the MIM plates (1049 fF from ``vbnf`` to
-``vss`` beside the 20 pF of C4). The ``in`` net carries 42 fF of wiring: 19 fF
-to ``vdd`` and 12 fF to ``x1``, mostly along the gate bar of M1, 6 fF to
-``vss`` and 3 fF to ``out``, which adds to the 54 fF of C1.
+Checks of the CSA
+~~~~~~~~~~~~~~~~~
+
+The results below come from ``signoff run signoff/frontend.toml -j 2`` on the
+extracted CSA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the PDK's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS
+     - 61 devices and 9 ports match
+   * - size
+     - 74.36 um by 555.38 um (41298 um²)
+   * - extracted wiring capacitance
+     - 3373 fF in all, most of it the fringe of the MIM plates (1050 fF from
+       ``vbnf`` to ``vss`` beside the 20 pF of C4)
+   * - wiring of ``in``
+     - 44.5 fF: 19.5 fF to ``vdd`` and 12.1 fF to ``x1``, mostly along the
+       gate bar of M1, 7.4 fF to ``vss``, 2.9 fF to ``out`` (in parallel with the
+       54 fF of C1), 1.1 fF to ``vir`` and 1.1 fF to ``cal``
+   * - planted fault (``tests/faults/replica_gate_on_input.patch``, MR1's gate
+       on ``in``)
+     - caught by LVS
+
+The ENC row gives no value in this run. The channel's operating-point guesses
+(``spice/channel.nodeset``) name three nodes inside the resistors of the CSA
+schematic (``xchannel.xcsa.xr1.x0.rb`` and the same in ``xr2`` and ``xr3``).
+The extracted netlist renumbers its devices, so these nodes do not exist and
+ngspice stops on the ``.nodeset`` line at every corner. The same run with
+those three lines removed from the guesses, which was not committed, gave the
+ENC below on the extracted pad and CSA with the rest of the channel on
+transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - ENC, 1 nA (e rms, limit 150)
+     - 136.0
+     - 145.6
+     - 156.6
+     - 131.5
+
+``signoff sim signoff/channel.toml noise --corner tt -j 2``, with the same
+three lines removed, gave 136.0 e rms at 1 nA and 64.9 e rms at 0.1 nA.
