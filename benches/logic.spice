@@ -20,6 +20,9 @@ abridge_out [d5_d d4_d d3_d d2_d d1_d d0_d half_d done_d]
 + [d5_source d4_source d3_source d2_source d1_source d0_source half_source done] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
+* the search holds every code line low at the operating point
+.param nodeset_code = 0
+
 * code lines behind 1 kOhm
 rd5 d5_source d5 1k
 rd4 d4_source d4 1k

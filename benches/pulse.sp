@@ -12,6 +12,7 @@ vtp0 tp0_source 0 0
 rtp0 tp0_source tp0 1k
 vrst rst_source 0 0
 rrst rst_source rst 1k
+.param nodeset_code = 32
 vd5 d5_source 0 {vdd}
 rd5 d5_source d5 1k
 vd4 d4 0 0
