@@ -93,3 +93,58 @@ def check_levels(log):
     if abs(values["v(xchannel.sh)"] - values["v(vbl)"]) > 0.05:
         raise MeasurementError("the shaper output is off its baseline")
     return values
+
+
+def subcircuit(netlist, cell):
+    """The joined lines inside one subcircuit, split into fields."""
+    lines, inside, seen = [], False, False
+    for line in join_continuations(netlist):
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == cell.lower():
+            inside = seen = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside:
+            lines.append(fields)
+    if not seen:
+        raise MeasurementError(f"no subcircuit {cell} in the netlist")
+    return lines
+
+
+def mos_signature(fields):
+    """Model and terminal nets of a kit transistor, drain and source unordered, or None."""
+    model = next((field.lower() for field in fields[1:] if re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", field.lower())), None)
+    if model is None or len(fields) < 6 or any("=" in field for field in fields[1:5]):
+        return None
+    drain, gate, source, body = (field.lower() for field in fields[1:5])
+    return model, gate, body, frozenset((drain, source))
+
+
+def schematic_device(root, cell, instance):
+    """The fields of one transistor of a cell's schematic netlist in build/netlist."""
+    path = os.path.join(root, "build", "netlist", f"{cell}.spice")
+    if not os.path.exists(path):
+        raise MeasurementError(f"{path} is missing")
+    with open(path) as handle:
+        for fields in subcircuit(handle.read(), cell):
+            if fields[0].lower() == instance.lower():
+                if mos_signature(fields) is None:
+                    raise MeasurementError(f"{instance} in {cell} is not a kit transistor")
+                return fields
+    raise MeasurementError(f"no instance {instance} in {cell}")
+
+
+def copies(netlist, cell, reference):
+    """Names of the instances in the simulated netlist that are the reference transistor.
+
+    In a schematic that is the transistor itself. An extracted layout renumbers the devices
+    and splits fingers, so they are found by model and terminal nets, drain and source either way.
+    """
+    wanted = mos_signature(reference)
+    found = [fields[0] for fields in subcircuit(netlist, cell) if mos_signature(fields) == wanted]
+    if not found:
+        raise MeasurementError(f"nothing in {cell} matches {reference[0]} ({' '.join(reference[1:5])})")
+    return found

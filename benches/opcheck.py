@@ -5,8 +5,8 @@ import fnmatch
 import os
 import re
 
-from benchlib import (CHANNEL_INSTANCES, MeasurementError, check_levels, command_main, idle_deck,
-                      join_continuations, level_prints, run_ngspice, signoff_paths)
+from benchlib import (CHANNEL_INSTANCES, MeasurementError, check_levels, command_main, copies, idle_deck,
+                      join_continuations, level_prints, run_ngspice, schematic_device, signoff_paths)
 
 # instances that must be saturated; diodes, switches, logic and the MOS resistors are left out
 SATURATED = {
@@ -93,8 +93,16 @@ def main():
         netlist = handle.read()
     probes = {}
     for cell, patterns in SATURATED.items():
-        for name, model in selected(transistors(netlist, cell), patterns):
-            probes[(cell, name)] = probe_name(cell, name, model)
+        # names come from the schematic; a drawn cell has its own names and one device a finger
+        path = os.path.join(root, "build", "netlist", f"{cell}.spice")
+        if not os.path.exists(path):
+            raise MeasurementError(f"{path} is missing")
+        with open(path) as handle:
+            schematic = handle.read()
+        for name, model in selected(transistors(schematic, cell), patterns):
+            for copy in copies(netlist, cell, schematic_device(root, cell, name)):
+                key = name if copy.lower() == name.lower() else f"{name}/{copy}"
+                probes[(cell, key)] = probe_name(cell, copy, model)
     prints = "".join(f"print {probe}[vds]\nprint {probe}[vdsat]\n" for probe in probes.values())
     deck = idle_deck("operating point of every tail, mirror and load", header, netlist,
                      "op\n" + level_prints() + prints, root)

@@ -12,8 +12,8 @@ import cmath
 import math
 import os
 
-from benchlib import (CHANNEL_INSTANCES, MeasurementError, check_levels, command_main, idle_deck,
-                      join_continuations, level_prints, run_ngspice, signoff_paths)
+from benchlib import (CHANNEL_INSTANCES, MeasurementError, check_levels, command_main, copies, idle_deck,
+                      join_continuations, level_prints, run_ngspice, schematic_device, signoff_paths)
 
 # loop, cell, instance, index of the opened terminal on the instance line
 LOOPS = [
@@ -30,15 +30,21 @@ STAGE_LOOPS = ("stage1", "stage2")
 SWEEP = "dec 10 1 300meg"
 
 
-def insert_probe(netlist, cell, instance, terminal, probe):
-    """Puts terminal (1 is the first node after the name) of an instance behind a probe.
+def insert_probe(netlist, cell, reference, terminal, probe):
+    """Puts one terminal net of a transistor behind a probe, in every copy of that transistor.
 
-    Returns the netlist and the name of the new node on the instance's side.
+    reference holds the transistor's schematic fields; terminal 1 is its drain, 2 its gate,
+    3 its source. In an extracted cell each finger of the transistor is a copy of its own.
+    Returns the netlist and the name of the new node on the transistor's side.
     """
+    if terminal not in (1, 2, 3) or terminal >= len(reference):
+        raise MeasurementError(f"{reference[0]} in {cell} has no terminal {terminal}")
+    node = reference[terminal].lower()
+    load = f"{node}_{probe}"
+    names = {name.lower() for name in copies(netlist, cell, reference)}
     lines = join_continuations(netlist)
-    inside = False
-    ports = None
-    for index, line in enumerate(lines):
+    inside, ports, placed = False, None, False
+    for index, line in enumerate(list(lines)):
         fields = line.split()
         if not fields:
             continue
@@ -46,25 +52,24 @@ def insert_probe(netlist, cell, instance, terminal, probe):
         if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == cell.lower():
             inside = True
             ports = [field.lower() for field in fields[2:] if "=" not in field]
+            if "vss" not in ports:
+                raise MeasurementError(f"{cell} has no vss port for the current probe")
             continue
         if keyword == ".ends":
             inside = False
             continue
-        if inside and keyword == instance.lower():
-            if terminal < 1 or terminal >= len(fields) or "=" in fields[terminal]:
-                raise MeasurementError(f"{instance} in {cell} has no terminal {terminal}")
-            if "vss" not in ports:
-                raise MeasurementError(f"{cell} has no vss port for the current probe")
-            node = fields[terminal]
-            load = f"{node}_{probe}"
-            fields[terminal] = load
+        if inside and keyword in names:
+            positions = [2] if terminal == 2 else [k for k in (1, 3) if fields[k].lower() == node]
+            fields[positions[0]] = load
             lines[index] = " ".join(fields)
-            lines.insert(index + 1, f"vprobe_{probe} {node} {load} dc 0 ac 0")
-            lines.insert(index + 2, f"iprobe_{probe} vss {node} dc 0 ac 0")
-            return "\n".join(lines) + "\n", load
-    if ports is None:
-        raise MeasurementError(f"no subcircuit {cell} in the netlist")
-    raise MeasurementError(f"no instance {instance} in {cell}")
+    text = []
+    for line in lines:
+        text.append(line)
+        fields = line.split()
+        if not placed and fields and fields[0].lower() in names and load in fields:
+            text += [f"vprobe_{probe} {node} {load} dc 0 ac 0", f"iprobe_{probe} vss {node} dc 0 ac 0"]
+            placed = True
+    return "\n".join(text) + "\n", load
 
 
 def loop_gain(v_load, i_load):
@@ -177,7 +182,8 @@ def control_block(loads):
 def build_deck(root, header, netlist):
     loads = {}
     for name, cell, instance, terminal in LOOPS:
-        netlist, loads[name] = insert_probe(netlist, cell, instance, terminal, name)
+        reference = schematic_device(root, cell, instance)
+        netlist, loads[name] = insert_probe(netlist, cell, reference, terminal, name)
     return idle_deck("stability, every loop opened by a probe", header, netlist, control_block(loads), root)
 
 

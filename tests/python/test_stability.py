@@ -139,10 +139,21 @@ XM1 a a vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
 """
 
 
+EXTRACTED = """.subckt amp in out vdd vss
+X0 x1 in vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=10
+X1 vdd in x1 vdd sky130_fd_pr__pfet_01v8 l=0.3 w=10
+X2 out x1 vss vss sky130_fd_pr__nfet_01v8 l=1 w=1
+X3 x1 out vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=10
+.ends
+"""
+
+REFERENCE = "XM1 x1 in vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=480".split()
+
+
 class Probe(unittest.TestCase):
 
     def test_terminal_moves_behind_the_probe(self):
-        text, load = stability.insert_probe(NETLIST, "amp", "XM1", 2, "csa")
+        text, load = stability.insert_probe(NETLIST, "amp", REFERENCE, 2, "csa")
         self.assertEqual(load, "in_csa")
         lines = text.splitlines()
         self.assertIn("XM1 x1 in_csa vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=480 nf=48 ad=69.6", lines)
@@ -150,10 +161,27 @@ class Probe(unittest.TestCase):
         self.assertIn("iprobe_csa vss in dc 0 ac 0", lines)
         self.assertIn("XM1 a a vss vss sky130_fd_pr__nfet_01v8 L=1 W=1", lines)
 
-    def test_unknown_cell_instance_or_terminal_fails(self):
-        for cell, instance, terminal in [("nokit", "XM1", 2), ("amp", "XM9", 2), ("amp", "XM1", 6), ("amp", "XM1", 0)]:
+    def test_every_finger_of_a_drawn_device_moves(self):
+        text, load = stability.insert_probe(EXTRACTED, "amp", REFERENCE, 2, "csa")
+        lines = text.splitlines()
+        self.assertIn("X0 x1 in_csa vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=10", lines)
+        self.assertIn("X1 vdd in_csa x1 vdd sky130_fd_pr__pfet_01v8 l=0.3 w=10", lines)
+        self.assertIn("X3 x1 out vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=10", lines)
+        self.assertEqual(sum(line.startswith("vprobe_csa ") for line in lines), 1)
+
+    def test_drain_follows_the_net_in_either_order(self):
+        text, load = stability.insert_probe(EXTRACTED, "amp", REFERENCE, 1, "drain")
+        lines = text.splitlines()
+        self.assertEqual(load, "x1_drain")
+        self.assertIn("X0 x1_drain in vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=10", lines)
+        self.assertIn("X1 vdd in x1_drain vdd sky130_fd_pr__pfet_01v8 l=0.3 w=10", lines)
+
+    def test_unknown_cell_device_or_terminal_fails(self):
+        missing = "XM9 x1 nowhere vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1".split()
+        for cell, reference, terminal in [("nokit", REFERENCE, 2), ("amp", missing, 2), ("amp", REFERENCE, 6),
+                                          ("amp", REFERENCE, 0), ("amp", REFERENCE, 4)]:
             with self.assertRaises(stability.MeasurementError):
-                stability.insert_probe(NETLIST, cell, instance, terminal, "loop")
+                stability.insert_probe(NETLIST, cell, reference, terminal, "loop")
 
 
 if __name__ == "__main__":
