@@ -4,6 +4,7 @@ COSIM := build/logic/trim_search_cosim.vvp
 CONFIG := signoff/channel.toml
 
 .PHONY: all netlists logic test test-logic test-python channel signoff clean
+.PHONY: runs runs-leakage runs-startup-mismatch runs-pz-mismatch runs-crossings runs-trim100
 
 all: netlists logic
 
@@ -39,3 +40,61 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# long runs outside CI, each into its own folder under build/runs with a short table at the end
+RUNS_CONFIG := runs/runs.toml
+RUNS := build/runs
+RUN_CORNERS := tt ss_cold ss_hot ff_hot
+RUN_LEAKAGES := 0 1e-10 1e-9
+SERVO_LEAKAGES := 0,1e-12,3e-12,1e-11,3e-11,1e-10,3e-10,1e-9
+MISMATCH_CORNERS := tt ss_hot
+CROSSINGS := ss_cold ff_hot_low ss_cold_low_rc ff_hot_high_rc
+MISMATCH_SAMPLES := 20
+TRIM_SAMPLES := 100
+SEED := 0
+JOBS := 2
+comma := ,
+space := $(empty) $(empty)
+
+# $(call run_sim,FOLDER,BENCHES AND OPTIONS): one signoff sim, its output beside the folder
+# and its CPU time in FOLDER.cpu. A row that misses its limit is a result here, so the exit
+# status is left to the summary, which fails on any run that gave no figures.
+run_sim = mkdir -p $(dir $(1)) && /usr/bin/time -f '%U %S %e' -o $(1).cpu \
+	signoff sim $(RUNS_CONFIG) $(2) --seed $(SEED) -j $(JOBS) --out $(1) > $(1).log 2>&1 || true
+
+runs: runs-crossings runs-pz-mismatch runs-leakage runs-trim100 runs-startup-mismatch
+
+runs-leakage: all
+	rm -rf $(RUNS)/leakage
+	for corner in $(RUN_CORNERS); do \
+	  for leakage in $(RUN_LEAKAGES); do \
+	    $(call run_sim,$(RUNS)/leakage/$$corner-$$leakage,startup channel_leakage --corner $$corner --at ileak=$$leakage); \
+	  done; \
+	  $(call run_sim,$(RUNS)/leakage/servo-$$corner,stability_leakage --corner $$corner --at ileak=$(SERVO_LEAKAGES)); \
+	done
+	$(call run_sim,$(RUNS)/leakage/step,leakage_step --corner $(subst $(space),$(comma),$(RUN_CORNERS)) --at ileak=0)
+	python3 runs/summary.py leakage $(RUNS)/leakage
+
+runs-startup-mismatch: all
+	rm -rf $(RUNS)/startup_mismatch
+	for corner in $(MISMATCH_CORNERS); do \
+	  $(call run_sim,$(RUNS)/startup_mismatch/$$corner,startup_search --corner $$corner --samples $(MISMATCH_SAMPLES)); \
+	done
+	python3 runs/summary.py startup-mismatch $(RUNS)/startup_mismatch
+
+runs-pz-mismatch: all
+	rm -rf $(RUNS)/pz_mismatch
+	$(call run_sim,$(RUNS)/pz_mismatch/tt,pulse --corner tt --samples $(MISMATCH_SAMPLES) --at ileak=2e-10)
+	python3 runs/summary.py pz-mismatch $(RUNS)/pz_mismatch
+
+runs-crossings: all
+	rm -rf $(RUNS)/crossings
+	for corner in $(CROSSINGS); do \
+	  $(call run_sim,$(RUNS)/crossings/$$corner,pulse dac stability startup noise --corner $$corner); \
+	done
+	python3 runs/summary.py crossings $(RUNS)/crossings
+
+runs-trim100: all
+	rm -rf $(RUNS)/trim100
+	$(call run_sim,$(RUNS)/trim100/tt,trim --corner tt --samples $(TRIM_SAMPLES))
+	python3 runs/summary.py trim100 $(RUNS)/trim100

@@ -1,0 +1,20 @@
+* the channel idle at peaking code 2 and trim code 32, at the strip leakage ileak
+.include runs/fixture_leakage.spice
+ileak 0 pad {ileak}
+vvthr vthr_source 0 1.0
+rvthr vthr_source vthr 100
+vtp1 tp1_source 0 {vdd}
+rtp1 tp1_source tp1 1k
+vtp0 tp0_source 0 0
+rtp0 tp0_source tp0 1k
+vrst rst_source 0 0
+rrst rst_source rst 1k
+vd5 d5_source 0 {vdd}
+rd5 d5_source d5 1k
+vd4 d4 0 0
+vd3 d3 0 0
+vd2 d2 0 0
+vd1 d1 0 0
+vd0 d0 0 0
+vhalf half 0 0
+chit hit 0 5f
