@@ -46,7 +46,7 @@ RUNS_CONFIG := runs/runs.toml
 RUNS := build/runs
 RUN_CORNERS := tt ss_cold ss_hot ff_hot
 RUN_LEAKAGES := 0 1e-10 1e-9
-SERVO_LEAKAGES := 0,1e-12,3e-12,1e-11,3e-11,1e-10,3e-10,1e-9
+SERVO_LEAKAGES := 0,1e-12,1e-11,3e-11,1e-10,1e-9
 MISMATCH_CORNERS := tt ss_hot
 CROSSINGS := ss_cold ff_hot_low ss_cold_low_rc ff_hot_high_rc
 MISMATCH_SAMPLES := 20
@@ -62,10 +62,14 @@ space := $(empty) $(empty)
 run_sim = mkdir -p $(dir $(1)) && /usr/bin/time -f '%U %S %e' -o $(1).cpu \
 	signoff sim $(RUNS_CONFIG) $(2) --seed $(SEED) -j $(JOBS) --out $(1) > $(1).log 2>&1 || true
 
+# $(call tree,FOLDER): the commit that a run simulates, and whether the tree differed from it
+tree = mkdir -p $(1) && { git log -1 --format='%h %cs' && git status --porcelain --untracked-files=no | head -1; } > $(1)/tree.txt
+
 runs: runs-crossings runs-pz-mismatch runs-leakage runs-trim100 runs-startup-mismatch
 
 runs-leakage: all
 	rm -rf $(RUNS)/leakage
+	$(call tree,$(RUNS)/leakage)
 	for corner in $(RUN_CORNERS); do \
 	  for leakage in $(RUN_LEAKAGES); do \
 	    $(call run_sim,$(RUNS)/leakage/$$corner-$$leakage,startup channel_leakage --corner $$corner --at ileak=$$leakage); \
@@ -77,6 +81,7 @@ runs-leakage: all
 
 runs-startup-mismatch: all
 	rm -rf $(RUNS)/startup_mismatch
+	$(call tree,$(RUNS)/startup_mismatch)
 	for corner in $(MISMATCH_CORNERS); do \
 	  $(call run_sim,$(RUNS)/startup_mismatch/$$corner,startup_search --corner $$corner --samples $(MISMATCH_SAMPLES)); \
 	done
@@ -84,11 +89,13 @@ runs-startup-mismatch: all
 
 runs-pz-mismatch: all
 	rm -rf $(RUNS)/pz_mismatch
+	$(call tree,$(RUNS)/pz_mismatch)
 	$(call run_sim,$(RUNS)/pz_mismatch/tt,pulse --corner tt --samples $(MISMATCH_SAMPLES) --at ileak=2e-10)
 	python3 runs/summary.py pz-mismatch $(RUNS)/pz_mismatch
 
 runs-crossings: all
 	rm -rf $(RUNS)/crossings
+	$(call tree,$(RUNS)/crossings)
 	for corner in $(CROSSINGS); do \
 	  $(call run_sim,$(RUNS)/crossings/$$corner,pulse dac stability startup noise --corner $$corner); \
 	done
@@ -96,5 +103,6 @@ runs-crossings: all
 
 runs-trim100: all
 	rm -rf $(RUNS)/trim100
+	$(call tree,$(RUNS)/trim100)
 	$(call run_sim,$(RUNS)/trim100/tt,trim --corner tt --samples $(TRIM_SAMPLES))
 	python3 runs/summary.py trim100 $(RUNS)/trim100

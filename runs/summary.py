@@ -129,6 +129,17 @@ def cpu_seconds(folder):
     return user + system
 
 
+def read_tree(folder):
+    """The commit that the runs simulated, from the file that the make target wrote."""
+    path = os.path.join(folder, "tree.txt")
+    if not os.path.exists(path):
+        raise SummaryError(f"{path} was not written")
+    lines = read_text(path).splitlines()
+    if not lines or not re.fullmatch(r"[0-9a-f]{7,40} \d{4}-\d\d-\d\d", lines[0].strip()):
+        raise SummaryError(f"{path}: no commit and date")
+    return lines[0].strip() + (" with uncommitted changes" if len(lines) > 1 and lines[1].strip() else "")
+
+
 def percentile(values, share):
     """Linear interpolation between the closest ranks, as numpy does by default."""
     if not values:
@@ -353,6 +364,7 @@ def main(argv=None):
     except SummaryError as error:
         print(f"summary: {error}", file=sys.stderr)
         return 1
+    print(f"tree: {read_tree(args.folder)}\n")
     print("\n\n".join(parts))
     print(f"\nCPU time {cpu / 60:.1f} min (user and system, every ngspice run included)")
     if broken:

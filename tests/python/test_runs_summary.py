@@ -85,6 +85,12 @@ class Folders(unittest.TestCase):
         with self.assertRaises(summary.SummaryError):
             summary.cpu_seconds(os.path.join(CASES, "garbled_cpu", "tt"))
 
+    def test_tree(self):
+        self.assertEqual(summary.read_tree(os.path.join(CASES, "trim100")), "6175964 2026-12-21")
+        self.assertEqual(summary.read_tree(os.path.join(CASES, "trim_broken")), "6175964 2026-12-21 with uncommitted changes")
+        with self.assertRaises(summary.SummaryError):
+            summary.read_tree(os.path.join(CASES, "garbled_cpu"))
+
     def test_missing_bench_fails(self):
         with self.assertRaises(summary.SummaryError):
             summary.read_runs(os.path.join(CASES, "trim100", "tt"), "pulse")
