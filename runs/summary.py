@@ -173,6 +173,8 @@ def number(value, digits=2):
 def leakage_label(value):
     if value is None:
         return "-"
+    if 0 < value < 1e-10:
+        return f"{value * 1e12:g} pA"
     return f"{value * 1e9:g} nA"
 
 
@@ -244,10 +246,14 @@ def summarise_leakage(base):
     cpu += cpu_seconds(step)
     runs = read_runs(step, "leakage_step")
     broken += failed(runs, ["offset_after_mv"])
-    out.append(table(["corner", "code", "offset_before_mv", "offset_after_mv", "shift_mv", "swing_mv", "drop_after_mv"],
+    rows = read_rows(step)
+    out.append(table(["corner", "code", "offset_before_mv", "offset_after_mv", "shift_mv", "swing_mv", "recovery_ms",
+                      "drop_before_mv", "drop_after_mv"],
                      [[run.corner, number(run.figure("trim_code"), 0), number(run.figure("offset_before_signed_mv")),
                        number(run.figure("offset_after_signed_mv")), number(run.figure("baseline_shift_mv")),
-                       number(run.figure("baseline_swing_mv"), 1), number(run.figure("drop_after_mv"), 1)] for run in runs]))
+                       number(run.figure("baseline_swing_mv"), 1), number(run.figure("recovery_ms")),
+                       number(run.figure("drop_before_mv"), 1), number(run.figure("drop_after_mv"), 1)] for run in runs]))
+    out.append(f"offset after the step: {status(rows, 'trimmed offset after a step of the strip leakage that follows the search')}")
     return out, broken, cpu
 
 
