@@ -53,6 +53,7 @@ channel: all
 	signoff sim $(CONFIG) channel --corner tt
 
 signoff: all
+	signoff run signoff/frontend.toml
 	signoff run $(CONFIG)
 
 clean:

@@ -102,7 +102,12 @@ that column means the fix or the covering run does not exist yet.
        way, while the RC spread needs 0.74 to 1.27.
      - blocks ENC at ss_hot
      - Codes 0 to 3 scale every time constant by 0.74, 0.86, 1.0 and 1.16.
-     - open: the per-corner code is fixed at code 2 in every bench so far
+       The pulse, noise and channel benches first choose the code whose
+       peaking time lies nearest 1.0 us by short pulse runs, walking from
+       code 2, and print it.
+     - pulse and noise benches at every corner: codes 2, 0, 0 and 3 give
+       1.070, 0.985, 1.050 and 0.979 us (tt, ss_cold, ss_hot, ff_hot,
+       extracted pad and CSA, CI run of ``signoff run``)
    * - R9
      - In silicon the shaper output carries about 21 mV rms of noise at the
        search, and a majority of 5 samples a bit leaves 45% of channels
@@ -116,14 +121,18 @@ that column means the fix or the covering run does not exist yet.
        weak inversion at L = 2 um, not 2q I, so the feedback device adds
        131 e at tt instead of 89 e, and the ENC row fails at every corner.
      - blocks the ENC row
-     - Feedback device at L = 8 um (1.53 times 2q I, 108 e at tt). A
-       pfet_01v8_lvt feedback device (0.5 times) fails on headroom at
-       ss_cold and ff_hot. Two devices of L = 8 um in series give 1.08
-       times (four give 0.90 to 0.99), but with either stack in the CSA
-       the operating point of the channel failed to converge at tt, so it
-       is not used yet. The row is still missed.
-     - noise bench; the ratios come from single-device runs described in
-       the design failure notes
+     - Attempts: a single device at L = 8 um (1.53 times 2q I, 108 e at
+       tt, ENC 153 e) and at L = 16 or 24 um (still 1.5 to 1.7 times); a
+       pfet_01v8_lvt device (0.5 times, fails on headroom at ss_cold and
+       ff_hot); a two-device stack (1.08 to 1.17 times up to 100 kHz, ENC
+       141, 133, 144 and 144 e at tt, ss_cold, ss_hot and ff_hot with the
+       peaking code chosen); a three-device stack (0.95 to 1.04 times).
+       The three-device stack is used, with the shaper's 100 copies
+       stacked the same way and the operating point found as in R20.
+     - noise bench at every corner: 134, 127, 138 and 137 e on the CSA
+       schematic with the extracted pad (``signoff sim ... noise``), 136,
+       128, 139 and 138 e on the extracted pad and CSA (front-end and
+       channel runs of CI)
    * - R11
      - The CSA's 400 uA sink copied the 10 uA reference forty times, so the
        reference's noise, and the bias block's, reached the input forty
@@ -213,3 +222,93 @@ that column means the fix or the covering run does not exist yet.
        70 to 85 degrees and stage 2 68 to 84 degrees, with loop gains at
        225 kHz of 46 and 31 or more.
      - stability bench at every corner
+   * - R19
+     - With the feedback stack in place the bias chain of the replica
+       level and of the PMOS cascode still added 33 e at tt: the diode of
+       the replica and cascode mirrors 22 e, the cascode branch sink 15 e,
+       the cascode gate's filter resistor 12 e, the replica sink 10 e and
+       the two reference mirrors 9 e each. ``vinr`` is stage 1's reference,
+       so its noise has the gain of the CSA output, and the cascode gate
+       filter (0.15 MOhm into 5 pF) had its corner near 200 kHz.
+     - costs 4 to 5 e of the ENC margin at every corner
+     - ``vinr`` leaves the CSA through an lvt pseudo-resistor of about
+       500 MOhm into 3.2 pF, and the cascode gate through one of about
+       130 MOhm into 5 pF, each biased by a diode-connected copy whose
+       source sits on the filtered node; both are bypassed while ``rst``
+       is high.
+     - noise bench with a summary count: each of the six devices under
+       3 e, the new filter 5 e at tt
+   * - R20
+     - With the stacks, ngspice's own search for the operating point
+       failed at some corners and mismatch samples and not at others, and
+       its transient fallback left the CSA output at a rail without an
+       error. Guesses for a few nodes did not help.
+     - blocks every bench
+     - ``tools/nodeset.py`` writes the channel's operating point at tt, ss
+       and ff, at trim code 32 and 0, into ``spice/channel.nodeset``, which
+       every bench includes; the kit's process parameter and the deck's
+       DAC code pick the set. The benches still check the CSA input, the
+       stack's drop and the baseline before they print a figure.
+     - every bench at every corner and the 20 trim samples converge
+       without the fallback (CI run)
+   * - R21
+     - The clamp reference source MC1 fed 87 nA into the clamp's copy of
+       the feedback stack. Stacked three high, that copy put ``vcl`` at
+       1.56 V at ff_hot, and MC1 had 15 mV above its vdsat.
+     - fails the project's saturation row at ff_hot
+     - MC1 at L = 20 um, 44 nA.
+     - op-check bench at every corner: 54 to 73 mV, least at ss_cold
+   * - S1
+     - At ff_hot with no strip leakage the pad's NMOS clamp drew more
+       current out of the input than the clamped feedback stack can
+       return, and the servo's margin falls with the leakage.
+     - the channel at 0 nA and the stability row at low leakage
+     - Pad clamps resized so that the net clamp leakage flows into the
+       input at the hot corners (see the design failure note); servo: see
+       R16.
+     - leakage runs at 0, 0.1 and 1 nA at every corner (``make
+       runs-leakage``)
+   * - S2
+     - A search run before the sensor bias is on, followed by a step of
+       the strip leakage to 1 nA, may leave a trimmed offset if the
+       holder's residual depends on the leakage.
+     - the trimmed offset after a leakage change
+     - The holder is bipolar and integrating, so it has no residual that
+       depends on the leakage.
+     - leakage step run (``make runs-leakage``)
+   * - S3
+     - The AC peak read from the shaper's own input carries the pole-zero
+       network's zero and reads 1.48 us for 1.05 us, so a code chosen by
+       it would run at 0.78 us.
+     - the peaking time and the ENC row
+     - The code is judged by short pulse runs from the pad (R8).
+     - pulse and noise benches print the code and its peaking time
+   * - C3
+     - A mismatched part whose reset also opened the pole-zero copies
+       would leave reset with its baseline far off, and a search started
+       from a start wait set on a part without mismatch would trim that
+       error in. Here ``rst`` does not touch the feedback stack or its
+       copies (R17), so the part of the case that remains is R14.
+     - the trimmed offset in silicon
+     - Start wait of 16384 cycles (R14).
+     - start-up followed by the search on 20 mismatch samples at tt and
+       ss_hot (``make runs-startup-mismatch``)
+   * - C4
+     - The binding ENC row could pass on the schematic while the drawn
+       input pad and CSA, with their wiring, miss it.
+     - the ENC row after extraction
+     - The pad and CSA are drawn in Magic and have their own configuration
+       of kind analog (DRC in both decks, LVS, capacitance extraction); the
+       noise bench runs on their extracted netlist with the rest of the
+       channel on transistors, and every channel row does too.
+     - ``signoff run signoff/frontend.toml``: 136, 128, 139 and 138 e
+   * - C5
+     - If ``half`` acted like a smaller code bit, the noiseless residual
+       would sit 0.5 to 1.5 steps on one side.
+     - the trimmed offset in silicon
+     - Already handled: the half unit works against the code bits, so the
+       residual of a noiseless search lies within half a step on either
+       side.
+     - trim bench, signed residual over 20 samples: both signs, mean
+       0.19 mV, inside a quarter step (the project's row
+       ``trimmed_offset_centred``, CI run)

@@ -3,12 +3,12 @@
 One analog channel of a SKY130 readout chip for 75 um pitch silicon strip X-ray
 spectrometers. It reads a 1.5 pF p-on-n strip at 4 to 10 keV (1110 to 2780
 electrons) from one 1.8 V supply over -10 to 85 C. A PMOS-input
-telescopic-cascode charge-sensitive amplifier with a MOS feedback device feeds
-a pole-zero network and a CR-RC2 shaper with 1 us peaking. A two-stage
-continuous-time discriminator compares the shaper output with a threshold, and
-a 6-bit current-steering trim DAC at the discriminator input removes the
-channel's offset. The DAC code is found at start-up by a binary search in
-SystemVerilog.
+telescopic-cascode charge-sensitive amplifier with a stacked MOS feedback
+device feeds a pole-zero network and a CR-RC2 shaper with 1 us peaking. A
+two-stage continuous-time discriminator compares the shaper output with a
+threshold, and a 6-bit current-steering trim DAC at the discriminator input
+removes the channel's offset. The DAC code is found at start-up by a binary
+search in SystemVerilog.
 
 ```
  strip ── input_pad ── csa ── out ──> shaper ── sh ──> trim_dac ── inp/inn ──> discriminator ── hit
@@ -16,62 +16,89 @@ SystemVerilog.
                         └ Cf 53 fF, Mf, gate servo              └───── trim_search (SV) ◄───────┘ clk, rst_n
 ```
 
+The input pad and the CSA are drawn in Magic (`layout/`), and every figure
+below that involves them comes from their extracted netlist, with the shaper,
+the trim DAC and the discriminator on their transistor schematics.
+
+| Input pad | CSA |
+|---|---|
+| ![input pad](doc/layout/input_pad.png) | ![CSA](doc/layout/csa.png) |
+
 ## Results
 
-All figures come from the transistor schematics (no block is drawn yet), with
-the estimated wire loads, in the run `signoff run signoff/channel.toml`
-(see Running). Limits are the specification's. Pending figures are listed in
-`signoff/pending` with their reason.
+The figures come from the CI run `signoff run signoff/channel.toml` at commit
+afc71a1, on the extracted input pad and CSA (capacitance only) and the
+transistor schematics of the other cells. Limits are the specification's.
+Rows not met, and parts not built yet, are listed in `signoff/pending` with
+their reason.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| ENC, 1 nA (e rms) | at most 150 | 153 | 165 | 176 | 142 | missed, pending |
-| ENC, 0.1 nA (e rms, stretch) | at most 80 | 72 | | | | met |
-| shaper peak, 2200 e (mV) | 200 to 500 | 326 | 276 | 280 | 376 | met |
-| peaking time (us) | 0.8 to 1.3 | 1.050 | 1.300 | 1.370 | 0.849 | missed at ss_hot, pending (code fixed at 2) |
-| baseline 8 us after a hit (mV) | at most 5 | 0.50 | 1.57 | 1.79 | 0.39 | met |
-| undershoot (% of peak) | at most 5 | 0.010 | 0.010 | 0.010 | 0.012 | met |
-| power, idle (mW) | at most 1.7 | 1.323 | | | | met |
-| trim range (mV each side) | at least 60 | 61.50 | 61.60 | 61.54 | 61.34 | met |
-| trim step (mV) | at most 2 | 1.952 | 1.956 | 1.954 | 1.947 | met |
-| untrimmed offset inside the range (mV), 20 samples | at least 0 | 46.1 (least) | | | | met |
-| offset after trim (mV), 20 samples | at most 6 (3 stretch) | 1.25 (worst) | | | | met |
-| hits missed or counted twice | 0 | 0 | 0 | 0 | 0 | met |
-| smallest phase margin (deg) | at least 60 | 70.2 | 67.6 | 70.7 | 68.3 | met |
-| start-up to the baseline held within 2 mV (ms) | at most 10 | 1.67 | 2.89 | 2.74 | 1.76 | met |
-| saturation margin of every tail, mirror and load (mV, own row) | at least 50 | 73.2 | 53.5 | 67.0 | 61.8 | met |
-| model ENC against transistors (%) | at most 15 | | | | | no model yet, pending |
-| logic bench, reset, setup, hold, routing | | | | | | not built, pending |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| ENC, 1 nA (e rms) | at most 150 | 136.3 | 128.2 | 139.1 | 138.4 |
+| ENC, 0.1 nA (e rms, stretch) | at most 80 | 64.9 | | | |
+| peaking code chosen by the bench | | 2 | 0 | 0 | 3 |
+| shaper peak, 2200 e (mV) | 200 to 500 | 300.6 | 258.2 | 263.9 | 342.8 |
+| peaking time (us) | 0.8 to 1.3 | 1.070 | 0.985 | 1.050 | 0.979 |
+| baseline 8 us after a hit (mV) | at most 5 | 2.58 | 2.29 | 2.58 | 2.83 |
+| undershoot (% of peak) | at most 5 | 0.009 | 0.004 | 0.003 | 0.011 |
+| power, idle (mW) | at most 1.7 | 1.323 | | | |
+| trim range (mV each side) | at least 60 | 61.50 | 61.60 | 61.54 | 61.34 |
+| trim step (mV) | at most 2 | 1.952 | 1.956 | 1.954 | 1.947 |
+| untrimmed offset inside the range (mV), 20 samples | at least 0 | 48.7 (least) | | | |
+| offset after trim (mV), 20 samples | at most 6 (3 stretch) | 1.29 (worst) | | | |
+| signed offset after trim, mean of 20 samples (mV, own row) | within 0.488 | 0.19 | | | |
+| hits missed or counted twice | 0 | 0 | 0 | 0 | 0 |
+| smallest phase margin (deg) | at least 60 | 70.2 | 67.6 | 70.7 | 68.3 |
+| start-up to the baseline held within 2 mV (ms) | at most 10 | 1.04 | 2.55 | 6.23 | 3.38 |
+| saturation margin of every tail, mirror and load (mV, own row) | at least 50 | 73.2 | 54.3 | 67.1 | 56.6 |
+| model ENC against transistors (%) | at most 15 | | | | |
+| logic bench, reset, setup, hold, routing | | | | | |
 
-The trim rows run 20 fixed-seed mismatch samples at tt with the search in
-the loop; every other row runs without mismatch at the corner given. The
-peaking-time code is 2 in every bench.
+The last two rows are not built yet and stand in `signoff/pending`. The trim
+rows run 20 fixed-seed mismatch samples at tt with the search in the loop;
+every other row runs without mismatch at the corner given. The noise, pulse
+and channel benches first choose the peaking code whose peaking time lies
+nearest 1.0 us at their corner.
+
+The front end's own configuration, `signoff run signoff/frontend.toml`, ends
+in SIGNOFF PASS: DRC in the KLayout deck and in Magic's full rules, LVS and
+extraction of both cells, ENC on the extracted pad and CSA as above, both
+cells 75 um wide or less (input pad 75.0 by 78.5 um, CSA 74.4 by 555.4 um),
+and its planted layout fault caught by LVS.
 
 ## Running
 
-The project needs `make`, `python3`, Icarus Verilog 13 (with its `ivlng`
-library for ngspice's `d_cosim`), ngspice 45, xschem, the sky130A kit under
+The project needs `make`, `python3`, ngspice 45 (with `vlnggen` and
+Verilator for the search's `d_cosim` library), Icarus Verilog 13 for the
+logic test, xschem, Magic, Netgen and KLayout, the sky130A kit under
 `$PDK_ROOT`, and the sign-off command `signoff`. Only a `signoff run` that
 ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
-    make channel    # netlists, the search logic, and the whole channel at the typical corner
+    make channel    # netlists, layouts, the search logic, and the whole channel at the typical corner
     make test       # the Icarus test of the search and the tests of the bench scripts
 
-`make signoff` runs every bench at every corner and judges every row. `.ci/run`
-does all of this from a clean tree.
+`make signoff` runs both configurations whole. `.ci/run` does all of this
+from a clean tree. The long runs outside CI (`make runs`, and its parts
+`runs-leakage`, `runs-startup-mismatch`, `runs-pz-mismatch`,
+`runs-crossings`, `runs-trim100`) and their results are described in
+`doc/runs.rst`. After a circuit change, `tools/nodeset.py` rewrites the
+operating-point guesses in `spice/channel.nodeset` that every bench includes.
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
 | `cells/` | the five leaf cells as xschem schematics |
-| `spice/channel.spice` | the channel, joining the cells |
+| `layout/` | Magic scripts of the input pad and the CSA |
+| `spice/` | the channel, joining the cells, and its operating-point guesses |
 | `rtl/` | `trim_search` and its `d_cosim` wrapper |
-| `benches/` | ngspice testbenches and the two measurement scripts (stability, operating point) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | Icarus test of the search, unit tests of the scripts |
-| `doc/` | design review, design failure notes |
+| `benches/` | ngspice testbenches and the measurement scripts (stability, operating point) |
+| `runs/` | decks and configuration of the long runs outside CI |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `tests/` | Icarus test of the search, unit tests of the scripts, planted faults |
+| `tools/` | netlister, layout builder, layout pictures, operating-point guesses |
+| `doc/` | design review, layout, long runs, design failure notes |
 
 ## Cells
 
