@@ -48,10 +48,10 @@ C {lab_pin.sym} -20 220 0 0 {name=l21 lab=vgf}
 C {lab_pin.sym} 20 250 0 1 {name=l22 lab=fm}
 C {lab_pin.sym} 20 220 0 1 {name=l23 lab=vss}
 T {feedback stack, top; three long devices in series have about 2qI of drain noise in the models, one alone 1.6 times; copied 100 times by the pole-zero network} 60 260 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 220 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 220 0 0 {name=C1 model=cap_mim_m3_1 W=4.72 L=4.72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 420 190 0 0 {name=l24 lab=in}
 C {lab_pin.sym} 420 250 0 0 {name=l25 lab=out}
-T {feedback capacitor, 53 fF, the unit of the shaper pole-zero capacitor} 480 260 0 0 0.18 0.18 {}
+T {feedback capacitor, 47.4 fF; with the 2.7 fF of extracted wiring between in and out this gives the smallest pole-zero tail at 0.2 nA} 480 260 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 220 0 0 {name=C2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 190 0 0 {name=l26 lab=in}
 C {lab_pin.sym} 840 250 0 0 {name=l27 lab=cal}

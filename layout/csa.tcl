@@ -24,7 +24,7 @@ mos Mf nfet_01v8_lvt 0.42 8 3 {in vgf out vss} stack 1 inner {fm fn}
 mos MC2 nfet_01v8_lvt 0.42 8 3 {vcl vcl out vss} stack 1 swap 1 inner {cm cn}
 mos MC3 nfet_01v8_lvt 0.42 8 1 {vdd vcl vgf vss}
 mos MC1 pfet_01v8 0.42 20 1 {vcl ib vdd vdd}
-mim C1 5 5 {in out}
+mim C1 4.72 4.72 {in out}
 mim C2 3 3 {in cal}
 
 # bias mirrors
