@@ -12,12 +12,13 @@ ihit 0 pad 0 ac 1
 set num_threads=1
 set sqrnoise
 
-* .noise repeats the operating point that the chosen code's pulse run started from.
-* An operating point off the working one gives no error of its own, so its main levels
-* are checked there.
-let input_offset = abs(v(pad)[0] - v(xchannel.vinr)[0])
-let feedback_drop = v(pad)[0] - v(xchannel.out)[0]
-let baseline_offset = abs(v(xchannel.sh)[0] - v(vbl)[0])
+* .noise finds its own operating point, which can differ from the pulse run's if the search
+* falls back to a transient. An operating point off the working one gives no error of its
+* own, so the same search is run here first and its main levels are checked.
+op
+let input_offset = abs(v(pad) - v(xchannel.vinr))
+let feedback_drop = v(pad) - v(xchannel.out)
+let baseline_offset = abs(v(xchannel.sh) - v(vbl))
 if input_offset > 0.05
   echo "error: the CSA input is not at its replica level"
   quit 1
