@@ -200,8 +200,8 @@ and the main branch (``x1``, ``out``, ``x2``, ``xd``) use 0.5 um tracks and
 Checks of the CSA
 ~~~~~~~~~~~~~~~~~
 
-The results below come from ``signoff run signoff/frontend.toml -j 2`` on the
-extracted CSA.
+The results below come from ``signoff run signoff/frontend.toml -j 2`` at
+commit bce6053, on the extracted input pad and CSA.
 
 .. list-table::
    :header-rows: 1
@@ -215,26 +215,22 @@ extracted CSA.
    * - size
      - 74.36 um by 555.38 um (41298 um²)
    * - extracted wiring capacitance
-     - 3373 fF in all, most of it the fringe of the MIM plates (1050 fF from
-       ``vbnf`` to ``vss`` beside the 20 pF of C4)
+     - 3378 fF in all, most of it the fringe of the MIM plates (about
+       1050 fF from ``vbnf`` to ``vss`` beside the 20 pF of C4)
    * - wiring of ``in``
-     - 44.5 fF: 19.5 fF to ``vdd`` and 12.1 fF to ``x1``, mostly along the
-       gate bar of M1, 7.4 fF to ``vss``, 2.9 fF to ``out`` (in parallel with the
-       54 fF of C1), 1.1 fF to ``vir`` and 1.1 fF to ``cal``
+     - 44.2 fF: 19.5 fF to ``vdd`` and 12.1 fF to ``x1``, mostly along the
+       gate bar of M1, 7.3 fF to ``vss``, 2.7 fF to ``out`` (in parallel with
+       the 47.4 fF of C1), 1.1 fF to ``vir`` and 1.1 fF to ``cal``
    * - planted fault (``tests/faults/replica_gate_on_input.patch``, MR1's gate
        on ``in``)
      - caught by LVS
 
-The ENC row gives no value in this run. The channel's operating-point guesses
-(``spice/channel.nodeset``) name three nodes inside the resistors of the CSA
-schematic (``xchannel.xcsa.xr1.x0.rb`` and the same in ``xr2`` and ``xr3``).
-The extracted netlist renumbers its devices, so these nodes do not exist and
-ngspice stops on the ``.nodeset`` line at every corner. The same run with
-those three lines removed from the guesses, which was not committed, gave the
-ENC below on the extracted pad and CSA with the rest of the channel on
-transistors.
+C1 is 4.72 um square. Together with the wiring between ``in`` and ``out`` it
+sets the pole of the CSA, which the shaper's 100 units of 53 fF cancel; the
+size was chosen on the extracted CSA for the smallest tail 8 us after a hit at
+0.2 nA (0.63 mV at tt, against 4.5 mV with C1 at 5 um).
 
-.. list-table::
+.. list-table:: ENC on the extracted input pad and CSA, the rest of the channel on transistors (same run)
    :header-rows: 1
 
    * - Corner
@@ -242,11 +238,13 @@ transistors.
      - ss_cold
      - ss_hot
      - ff_hot
+   * - peaking code
+     - 2
+     - 0
+     - 0
+     - 3
    * - ENC, 1 nA (e rms, limit 150)
-     - 136.0
-     - 145.6
-     - 156.6
-     - 131.5
-
-``signoff sim signoff/channel.toml noise --corner tt -j 2``, with the same
-three lines removed, gave 136.0 e rms at 1 nA and 64.9 e rms at 0.1 nA.
+     - 133.9
+     - 126.1
+     - 137.2
+     - 136.2
