@@ -48,6 +48,7 @@ RUN_CORNERS := tt ss_cold ss_hot ff_hot
 RUN_LEAKAGES := 0 1e-10 1e-9
 SERVO_LEAKAGES := 0,1e-12,1e-11,3e-11,1e-10,1e-9
 MISMATCH_CORNERS := tt ss_hot
+STARTUP_LEAKAGE := 1e-9
 CROSSINGS := ss_cold ff_hot_low ss_cold_low_rc ff_hot_high_rc
 MISMATCH_SAMPLES := 20
 TRIM_SAMPLES := 100
@@ -83,7 +84,7 @@ runs-startup-mismatch: all
 	rm -rf $(RUNS)/startup_mismatch
 	$(call tree,$(RUNS)/startup_mismatch)
 	for corner in $(MISMATCH_CORNERS); do \
-	  $(call run_sim,$(RUNS)/startup_mismatch/$$corner,startup_search --corner $$corner --samples $(MISMATCH_SAMPLES)); \
+	  $(call run_sim,$(RUNS)/startup_mismatch/$$corner,startup_search --corner $$corner --samples $(MISMATCH_SAMPLES) --at ileak=$(STARTUP_LEAKAGE)); \
 	done
 	python3 runs/summary.py startup-mismatch $(RUNS)/startup_mismatch
 

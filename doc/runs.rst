@@ -18,8 +18,8 @@ Configuration
 corners, benches and rows, and adds the crossing corners, four benches and
 their rows. It lives outside ``signoff/`` so that CI does not run it. Every
 target calls ``signoff sim`` on it with ``--corner``, ``--seed 0`` and
-``-j 2`` (two ngspice runs at a time), and with ``--samples`` and ``--at``
-where the run needs them. Samples use the seeds 1 to N, so the first 20
+``-j 2`` (two ngspice runs at a time) into a folder under ``build/runs``,
+and with ``--samples`` and ``--at`` where the run needs them. Samples use the seeds 1 to N, so the first 20
 samples of a run are the ones that the trim rows of the sign-off run use.
 
 .. list-table:: Corners added for the crossings
@@ -112,7 +112,7 @@ The summary exits non-zero if any run gave no figures.
    * - ``make runs-startup-mismatch``
      - ``startup_search``, 20 samples
      - tt, ss_hot
-     - not run yet
+     - 121 min
    * - ``make runs-pz-mismatch``
      - ``pulse`` at 0.2 nA, 20 samples and the nominal part
      - tt
@@ -139,6 +139,12 @@ and at 0, 0.1 and 1 nA of strip leakage the start-up bench and the channel
 bench ran, then the stability bench at six leakages from 0 to 1 nA, then
 the leakage step at every corner. The feedback drop and the baseline are the
 channel bench's levels before the first hit.
+
+::
+
+    signoff sim runs/runs.toml startup channel_leakage --corner CORNER --at ileak=LEAKAGE --seed 0 -j 2
+    signoff sim runs/runs.toml stability_leakage --corner CORNER --at ileak=0,1e-12,1e-11,3e-11,1e-10,1e-9 --seed 0 -j 2
+    signoff sim runs/runs.toml leakage_step --corner tt,ss_cold,ss_hot,ff_hot --at ileak=0 --seed 0 -j 2
 
 .. list-table:: Start-up and counting over the leakage range
    :header-rows: 1
@@ -294,7 +300,230 @@ better than a fixed one.
 Start-up and search with mismatch
 ---------------------------------
 
-This run has not been made yet.
+``make runs-startup-mismatch`` ran at commit e0db753 (2026-12-21): 20
+mismatch samples at tt and at ss_hot, 1 nA of strip leakage. Each sample
+ramps the supply from a discharged channel, holds ``rst`` for 1 ms, and runs
+the search after its default start wait of 16384 cycles, so ``half`` rises
+at 9.19 ms. The baseline error is the shaper output less its settled value
+at 12 ms (which moved by at most 0.023 mV in the last millisecond), taken
+when ``rst`` falls and when the search starts. The trimmed offset is the
+threshold at which the trimmed channel trips, less ``vbl``, measured 0.2 to
+2.6 ms after the search.
+
+::
+
+    signoff sim runs/runs.toml startup_search --corner CORNER --samples 20 --seed 0 -j 2
+
+The target now passes ``--at ileak=1e-9`` as well, which is the deck's own
+default.
+
+.. list-table:: Start-up and search with mismatch, 1 nA
+   :header-rows: 1
+
+   * - Sample
+     - tt, baseline at release (mV)
+     - tt, baseline at search start (mV)
+     - tt, code
+     - tt, trimmed offset (mV)
+     - ss_hot, baseline at release (mV)
+     - ss_hot, baseline at search start (mV)
+     - ss_hot, code
+     - ss_hot, trimmed offset (mV)
+   * - 1
+     - 24.7
+     - 0.010
+     - 27
+     - -0.81
+     - 27.3
+     - 0.094
+     - 27
+     - -1.22
+   * - 2
+     - -449.2
+     - 0.009
+     - 32
+     - -0.94
+     - -463.7
+     - 0.068
+     - 32
+     - -1.22
+   * - 3
+     - 323.8
+     - -0.006
+     - 31
+     - 0.03
+     - 336.5
+     - -0.067
+     - 31
+     - -0.65
+   * - 4
+     - 165.2
+     - -0.011
+     - 31
+     - -1.10
+     - 165.7
+     - -0.132
+     - 30
+     - -0.05
+   * - 5
+     - 482.3
+     - -0.005
+     - 36
+     - -0.84
+     - 497.1
+     - -0.086
+     - 36
+     - -0.96
+   * - 6
+     - 66.2
+     - -0.004
+     - 28
+     - 0.20
+     - 60.5
+     - 0.057
+     - 28
+     - 0.08
+   * - 7
+     - 209.4
+     - -0.004
+     - 29
+     - -0.81
+     - 202.5
+     - -0.072
+     - 28
+     - 0.54
+   * - 8
+     - -339.8
+     - 0.011
+     - 29
+     - -0.97
+     - -351.5
+     - 0.065
+     - 28
+     - 0.56
+   * - 9
+     - 3.6
+     - 0.005
+     - 30
+     - -1.09
+     - 7.3
+     - 0.042
+     - 30
+     - -1.01
+   * - 10
+     - -36.2
+     - -0.008
+     - 33
+     - -0.17
+     - -41.2
+     - -0.069
+     - 33
+     - -0.19
+   * - 11
+     - 104.6
+     - -0.012
+     - 31
+     - 0.35
+     - 102.5
+     - -0.067
+     - 31
+     - 0.43
+   * - 12
+     - 505.2
+     - -0.006
+     - 30
+     - -0.99
+     - 512.3
+     - -0.086
+     - 29
+     - 0.67
+   * - 13
+     - -694.5
+     - 0.020
+     - 31
+     - -0.10
+     - -722.4
+     - 0.147
+     - 31
+     - -0.59
+   * - 14
+     - 63.4
+     - -0.001
+     - 31
+     - -1.03
+     - 52.3
+     - 0.061
+     - 30
+     - 0.60
+   * - 15
+     - -511.4
+     - 0.008
+     - 32
+     - -0.02
+     - -531.6
+     - 0.074
+     - 32
+     - -0.29
+   * - 16
+     - -111.2
+     - -0.004
+     - 38
+     - 0.34
+     - -110.1
+     - -0.042
+     - 38
+     - 0.19
+   * - 17
+     - -87.2
+     - -0.010
+     - 34
+     - -0.50
+     - -95.3
+     - -0.081
+     - 34
+     - -0.77
+   * - 18
+     - 22.9
+     - 0.005
+     - 30
+     - -1.27
+     - 19.3
+     - 0.043
+     - 30
+     - -1.34
+   * - 19
+     - -130.3
+     - -0.004
+     - 29
+     - -0.10
+     - -134.5
+     - -0.037
+     - 29
+     - -0.17
+   * - 20
+     - 256.4
+     - -0.010
+     - 29
+     - -0.49
+     - 265.4
+     - -0.103
+     - 29
+     - -1.01
+
+Reset leaves a mismatched part with its baseline far off, up to 694 mV at tt
+and 722 mV at ss_hot (sample 13), because the fast holder regulates stage 1
+while ``rst`` is high and stage 2's offset is then amplified by about 10
+(design review, R14). The spread at release is about 300 mV rms at tt, far
+above the 21 mV rms that R14 estimated, so the holder leaves its fast mode
+with a large-signal error on most parts. By the start of the search the baseline has settled
+within 0.02 mV at tt and 0.15 mV at ss_hot on every sample, less than a
+tenth of a trim step, and every trimmed offset lies within 1.34 mV (limit
+6 mV, stretch 3 mV). The default start wait therefore holds R14 closed on
+these 40 parts. Nothing failed. The run took 121 min of CPU. How much of
+the wait is used was not measured, and the run was made at 1 nA only. The
+start-up bench takes 3.5 to 4.8 ms to settle at 0 nA without mismatch against
+1.7 to 2.9 ms at 1 nA, so the same run at 0 nA (``make
+runs-startup-mismatch STARTUP_LEAKAGE=0``) is the next one to make.
 
 Pole-zero cancellation with mismatch
 ------------------------------------
@@ -304,6 +533,10 @@ at tt with 0.2 nA of strip leakage, on the nominal part and 20 mismatch
 samples. The recovery figure is the distance of the shaper output from its
 baseline 8 us after the hit, whose limit is 5 mV, and the undershoot that of
 the specification (at most 5% of the peak).
+
+::
+
+    signoff sim runs/runs.toml pulse --corner tt --samples 20 --at ileak=2e-10 --seed 0 -j 2
 
 .. list-table:: Pulse at 0.2 nA, tt
    :header-rows: 1
@@ -419,6 +652,10 @@ Crossings
 ``make runs-crossings`` ran at commit e0db753 (2026-12-21): each block's
 shortest bench once at the four crossings, judged by the channel's rows.
 Every bench runs the peaking code fixed at 2, as in the sign-off run.
+
+::
+
+    signoff sim runs/runs.toml pulse dac stability startup noise --corner CORNER --seed 0 -j 2
 
 .. list-table:: Rows at the crossings
    :header-rows: 1
