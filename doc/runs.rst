@@ -19,8 +19,9 @@ corners, benches and rows, and adds the crossing corners, four benches and
 their rows. It lives outside ``signoff/`` so that CI does not run it. Every
 target calls ``signoff sim`` on it with ``--corner``, ``--seed 0`` and
 ``-j 2`` (two ngspice runs at a time) into a folder under ``build/runs``,
-and with ``--samples`` and ``--at`` where the run needs them. Samples use the seeds 1 to N, so the first 20
-samples of a run are the ones that the trim rows of the sign-off run use.
+and with ``--samples`` and ``--at`` where the run needs them. Samples use
+the seeds 1 to N, so the first 20 samples of a run are the ones that the
+trim rows of the sign-off run use.
 
 .. list-table:: Corners added for the crossings
    :header-rows: 1
@@ -70,9 +71,9 @@ Slow and cold at the lowest supply is the channel's own ``ss_cold`` corner
    * - ``leakage_step``
      - ``runs/leakage_step.sp``
      - The trim bench with the search at ``ileak`` (0 nA), a step of the
-       strip leakage to ``ileak_step`` (1 nA, in 1 us) 0.7 ms after the
-       search, and the trimmed offset measured on a threshold ramp before
-       the step and 8 ms after it.
+       strip leakage to ``ileak_step`` (1 nA, in 1 us) at 0.7 ms, and the
+       trimmed offset measured on a threshold ramp before the step and
+       8 ms after it.
    * - ``startup_search``
      - ``runs/startup_search.sp``
      - The start-up bench (supply ramp over 10 us with every node
@@ -269,9 +270,9 @@ The run took 128 min of CPU. It fails in two places.
 strip leakage the output sits 132 mV (tt) and 141 mV (ss_cold) above the
 input (pad 0.798 V, ``out`` 0.929 V, ``vgf`` 1.039 V at tt; pad 0.615 V,
 ``out`` 0.756 V, ``vgf`` 0.877 V at ss_cold), against a drop of 143 to
-176 mV the other way everywhere else. The pad clamps' net leakage therefore
-flows out of the input at 27 C and -10 C, and the feedback device returns it
-from the output. The gate servo sits at its clamp with a loop gain below
+176 mV the other way everywhere else. The input node's own leakage, which the pad
+clamps dominate, therefore flows out of the input at 27 C and -10 C, and the
+feedback device returns it from the output. The gate servo sits at its clamp with a loop gain below
 unity even at 1 Hz, so the stability bench's operating-point check fails and
 no servo margin exists (the other loops hold 67.6 degrees or more there). The
 channel still starts and counts, so the function rows hold. The clamps were
@@ -280,22 +281,23 @@ at the cause is a clamp pair whose net leakage flows into the input at every
 temperature of the range, for example a PMOS clamp whose leakage exceeds the
 NMOS clamp's at -10 C and 27 C as well, checked again by this run at 0 nA.
 
-**The gate servo's margin falls below 60 degrees between about 1 and
-30 pA.** The worst figures are 16.3 degrees at 1 pA at ss_cold (crossover
-353 Hz), 39.6 degrees at 10 pA at tt (1.14 kHz) and 57.5 degrees at 10 pA at
-ss_hot (685 Hz). This is design review R16: the servo's plant has a pole at
-I_leak/(C_f U_T), which moves below the crossover as the current through the
-feedback device falls. At the lowest leakages the margin recovers at tt and
-ss_hot because the clamps' own leakage subtracts from the strip's and the
-servo's loop gain falls with it (24.9 dB at 1 Hz at 1 pA against 35.7 dB at
-10 pA at tt). At ff_hot the clamps add tens of pA into the input, so the
-margin holds down to 0 nA. The fix at the cause is the one proposed in R16,
-a lower servo crossover by degeneration of the servo pair. The margin must
-then hold down to the lowest net current through the feedback device that
-the clamp fix leaves. Today 60 degrees are reached at 30 pA with the
-crossover at 0.8 to 1.6 kHz, so 1 pA needs a crossover about thirty times
-lower, and a servo gain that scales with the feedback current may serve
-better than a fixed one.
+**The gate servo's margin falls below 60 degrees between about 1 and 30 pA.**
+The worst figures are 16.3 degrees at 1 pA at ss_cold (crossover 353 Hz), 39.6
+degrees at 10 pA at tt (1.14 kHz) and 57.5 degrees at 10 pA at ss_hot (685
+Hz). This is design review R16: the servo's plant has a pole at I_leak/(C_f
+U_T), which moves below the crossover as the current through the feedback
+device falls. At the lowest currents the servo's gain falls as well (at 1 Hz,
+from 33.2 dB at 30 pA to 19.7 dB at 0 nA at ss_hot, and from 35.7 dB at 10 pA
+to 24.9 dB at 1 pA at tt), the crossover moves down with the pole, and the
+margin recovers, so the worst case lies between 1 and 10 pA. Where exactly
+depends on the clamps' net leakage at the corner. At ff_hot the clamps' own
+leakage into the input keeps the servo's gain and its margin at 0 nA (67.9
+degrees). The fix at the cause is the one proposed in R16, a lower servo
+crossover by degeneration of the servo pair. The margin must then hold down to
+the lowest net current through the feedback device that the clamp fix leaves.
+Today 60 degrees are reached at 30 pA with the crossover at 0.8 to 1.6 kHz, so
+1 pA needs a crossover about thirty times lower, and a servo gain that scales
+with the feedback current may serve better than a fixed one.
 
 Start-up and search with mismatch
 ---------------------------------

@@ -8,7 +8,7 @@ import re
 import sys
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 POINT_PARAMETER = re.compile(rf"_([A-Za-z][A-Za-z0-9]*)_({NUMBER})$")
 POINT_SAMPLE = re.compile(r"_sample_(\d+)$")
 # ngspice's errors, a failed measure, and the closing line of a command bench that could not measure
