@@ -123,9 +123,9 @@ The summary exits non-zero if any run gave no figures.
      - ss_cold, ff_hot_low, ss_cold_low_rc, ff_hot_high_rc
      - 29 min
    * - ``make runs-trim100``
-     - ``trim``, 100 samples
+     - ``trim``, 100 samples (40 run so far)
      - tt
-     - not run yet
+     - 81 min for 40
 
 CPU time is user and system time of the whole ``signoff sim`` with every
 ngspice run in it. Wall time is about half of it at ``-j 2``. The sample
@@ -267,19 +267,20 @@ than 1 us, so this is a bound, and no row covers it.
 The run took 128 min of CPU. It fails in two places.
 
 **The CSA leaves its operating point at 0 nA at tt and ss_cold.** With no
-strip leakage the output sits 132 mV (tt) and 141 mV (ss_cold) above the
-input (pad 0.798 V, ``out`` 0.929 V, ``vgf`` 1.039 V at tt; pad 0.615 V,
-``out`` 0.756 V, ``vgf`` 0.877 V at ss_cold), against a drop of 143 to
-176 mV the other way everywhere else. The input node's own leakage, which the pad
-clamps dominate, therefore flows out of the input at 27 C and -10 C, and the
-feedback device returns it from the output. The gate servo sits at its clamp with a loop gain below
-unity even at 1 Hz, so the stability bench's operating-point check fails and
-no servo margin exists (the other loops hold 67.6 degrees or more there). The
-channel still starts and counts, so the function rows hold. The clamps were
-sized for a net inward leakage at 85 C only (design review, R13). The fix
-at the cause is a clamp pair whose net leakage flows into the input at every
-temperature of the range, for example a PMOS clamp whose leakage exceeds the
-NMOS clamp's at -10 C and 27 C as well, checked again by this run at 0 nA.
+strip leakage the output sits 132 mV (tt) and 141 mV (ss_cold) above the input
+(pad 0.798 V, ``out`` 0.929 V, ``vgf`` 1.039 V at tt; pad 0.615 V, ``out``
+0.756 V, ``vgf`` 0.877 V at ss_cold), against a drop of 143 to 176 mV the
+other way everywhere else. The input node's own leakage (the pad clamps and
+the devices on the input) therefore flows out of the input at 27 C and -10 C,
+and the feedback device returns it from the output. The gate servo has lost
+control, with a loop gain below unity even at 1 Hz, so the stability bench's
+operating-point check fails and no servo margin exists (the other loops hold
+67.6 degrees or more there). The channel still starts and counts, so the
+function rows hold. The clamps were sized for a net inward leakage at 85 C
+only (design review, R13). The fix at the cause is a clamp pair whose net
+leakage flows into the input at every temperature of the range, for example a
+PMOS clamp whose leakage exceeds the NMOS clamp's at -10 C and 27 C as well,
+checked again by this run at 0 nA.
 
 **The gate servo's margin falls below 60 degrees between about 1 and 30 pA.**
 The worst figures are 16.3 degrees at 1 pA at ss_cold (crossover 353 Hz), 39.6
@@ -739,7 +740,61 @@ and ``ff_hot_high_rc`` kept as a row if its ENC still misses.
 Trim over 100 samples
 ---------------------
 
-This run has not been made yet.
+``make runs-trim100 TRIM_SAMPLES=40`` ran at commit d107122 (2026-12-22):
+the trim bench at tt on the first 40 of the target's 100 samples (seeds 1 to
+40). The full 100 samples take about 200 min of CPU and did not fit into this
+pass.
+
+::
+
+    signoff sim runs/runs.toml trim --corner tt --samples 40 --seed 0 -j 2
+
+.. list-table:: Trim over 40 samples, tt (mV)
+   :header-rows: 1
+
+   * - Figure
+     - Min
+     - 5%
+     - 25%
+     - 50%
+     - 75%
+     - 95%
+     - Max
+   * - untrimmed offset inside the range (``range_margin_mv``)
+     - 46.07
+     - 50.02
+     - 55.41
+     - 56.97
+     - 58.73
+     - 61.20
+     - 63.90
+   * - offset after trim (``offset_trimmed_mv``)
+     - 0.01
+     - 0.06
+     - 0.24
+     - 0.52
+     - 0.92
+     - 1.19
+     - 1.25
+
+Both rows hold on every sample: the untrimmed offset lies at least 46.07 mV
+inside the range (sample 16, limit 0) and the offset after trim is at most
+1.25 mV (sample 18, limit 6 mV, stretch 3 mV). The first 20 samples give the
+figures of the sign-off run (46.1 and 1.25 mV). The codes found lie between
+26 and 38, and ``sh`` moved by at most 0.1 uV between the codes of a search.
+The run took 81 min of CPU.
+
+The DAC step with mismatch, which the bench derives from the drops on the two
+R_T at the found code, spreads from 1.846 to 2.032 mV (median 1.948 mV). It
+lies above 2 mV on 3 samples and below 1.905 mV, where 63 steps no longer
+span 60 mV each side, on 10 of the 40. The DAC's range and step rows are
+judged on the nominal part only, so no row fails, and the row that carries
+the range with mismatch (the untrimmed offset inside the range) holds with
+46 mV to spare. The step is a resistor ratio times ``vbl``, so its spread
+comes from the converter's offset on its 0.25 V, from the mirrors that copy
+I_u into the units, and from R_ref against R_T. The proposed fix is to size
+these for a step spread well under 1% (sigma), after a mismatch run of the
+dac bench has split the spread between them.
 
 Open items
 ----------
@@ -750,7 +805,8 @@ Open items
    * - Case
      - Run
      - Proposed fix
-   * - CSA output above its input at 0 nA (tt, ss_cold), servo at its clamp
+   * - CSA output above its input at 0 nA (tt, ss_cold), servo without
+       control
      - ``runs-leakage``
      - pad clamps with a net inward leakage at every temperature
    * - servo margin below 60 degrees from 1 to 30 pA (tt, ss_cold, ss_hot)
@@ -764,3 +820,10 @@ Open items
        (ff_hot_high_rc)
      - ``runs-crossings``
      - per-corner peaking code (design review, R8)
+   * - DAC step with mismatch from 1.846 to 2.032 mV (no row judges it)
+     - ``runs-trim100``
+     - converter offset and R_ref against R_T sized for under 1% step
+       spread
+   * - trim over samples 41 to 100, start-up and search at 0 nA
+     - not run
+     - to be run next
