@@ -525,8 +525,94 @@ tenth of a trim step, and every trimmed offset lies within 1.34 mV (limit
 these 40 parts. Nothing failed. The run took 121 min of CPU. How much of
 the wait is used was not measured, and the run was made at 1 nA only. The
 start-up bench takes 3.5 to 4.8 ms to settle at 0 nA without mismatch against
-1.7 to 2.9 ms at 1 nA, so the same run at 0 nA (``make
-runs-startup-mismatch STARTUP_LEAKAGE=0``) is the next one to make.
+1.7 to 2.9 ms at 1 nA, so the same run was started at 0 nA and tt with
+``make runs-startup-mismatch STARTUP_LEAKAGE=0 MISMATCH_CORNERS=tt`` at
+commit 36792ba. It was stopped after 14 of its 20 samples, for lack of time
+in this pass, so its CPU time was not recorded (about 2.5 min a sample).
+
+.. list-table:: Start-up and search with mismatch, 0 nA, tt
+   :header-rows: 1
+
+   * - Sample
+     - baseline at release (mV)
+     - baseline at search start (mV)
+     - code
+     - trimmed offset (mV)
+   * - 1
+     - 25.3
+     - 0.053
+     - 27
+     - -0.75
+   * - 2
+     - -449.3
+     - 0.038
+     - 32
+     - -0.90
+   * - 3
+     - 324.4
+     - 0.018
+     - 31
+     - 0.07
+   * - 4
+     - 165.2
+     - 0.015
+     - 31
+     - -1.04
+   * - 5
+     - 483.0
+     - 0.030
+     - 36
+     - -0.78
+   * - 6
+     - 66.7
+     - 0.043
+     - 28
+     - 0.26
+   * - 7
+     - 210.2
+     - 0.026
+     - 29
+     - -0.76
+   * - 8
+     - -339.8
+     - 0.040
+     - 29
+     - -0.92
+   * - 9
+     - 4.3
+     - 0.034
+     - 30
+     - -1.04
+   * - 10
+     - -35.9
+     - 0.052
+     - 33
+     - -0.11
+   * - 11
+     - 105.0
+     - 0.038
+     - 31
+     - 0.40
+   * - 12
+     - 505.9
+     - 0.030
+     - 30
+     - -0.93
+   * - 13
+     - -693.8
+     - 0.054
+     - 31
+     - -0.05
+   * - 14
+     - 64.1
+     - 0.012
+     - 31
+     - -1.00
+
+On these 14 samples the baseline has settled within 0.054 mV at the search
+start and every trimmed offset lies within 1.04 mV, so the default start
+wait holds at 0 nA too. Samples 15 to 20 at 0 nA, and 0 nA at ss_hot, were
+not run.
 
 Pole-zero cancellation with mismatch
 ------------------------------------
@@ -824,6 +910,7 @@ Open items
      - ``runs-trim100``
      - converter offset and R_ref against R_T sized for under 1% step
        spread
-   * - trim over samples 41 to 100, start-up and search at 0 nA
+   * - trim over samples 41 to 100; start-up and search at 0 nA on samples
+       15 to 20 at tt and at ss_hot
      - not run
      - to be run next
