@@ -527,8 +527,9 @@ the wait is used was not measured, and the run was made at 1 nA only. The
 start-up bench takes 3.5 to 4.8 ms to settle at 0 nA without mismatch against
 1.7 to 2.9 ms at 1 nA, so the same run was started at 0 nA and tt with
 ``make runs-startup-mismatch STARTUP_LEAKAGE=0 MISMATCH_CORNERS=tt`` at
-commit 36792ba. It was stopped after 14 of its 20 samples, for lack of time
-in this pass, so its CPU time was not recorded (about 2.5 min a sample).
+commit ce7666d (the tree differed from it in this document only). It was
+stopped after 14 of its 20 samples, for lack of time in this pass, so its
+CPU time was not recorded (about 2.5 min a sample).
 
 .. list-table:: Start-up and search with mismatch, 0 nA, tt
    :header-rows: 1
