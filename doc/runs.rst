@@ -18,9 +18,10 @@ Configuration
 corners, benches and rows, and adds the crossing corners, four benches and
 their rows. It lives outside ``signoff/`` so that CI does not run it. Every
 target calls ``signoff sim`` on it with ``--corner``, ``--seed 0`` and
-``-j 2`` (two ngspice runs at a time), and with ``--samples`` and ``--at``
-where the run needs them. Samples use the seeds 1 to N, so the first 20
-samples of a run are the ones that the trim rows of the sign-off run use.
+``-j 2`` (two ngspice runs at a time) into a folder under ``build/runs``,
+and with ``--samples`` and ``--at`` where the run needs them. Samples use
+the seeds 1 to N, so the first 20 samples of a run are the ones that the
+trim rows of the sign-off run use.
 
 .. list-table:: Corners added for the crossings
    :header-rows: 1
@@ -70,9 +71,9 @@ Slow and cold at the lowest supply is the channel's own ``ss_cold`` corner
    * - ``leakage_step``
      - ``runs/leakage_step.sp``
      - The trim bench with the search at ``ileak`` (0 nA), a step of the
-       strip leakage to ``ileak_step`` (1 nA, in 1 us) 0.7 ms after the
-       search, and the trimmed offset measured on a threshold ramp before
-       the step and 8 ms after it.
+       strip leakage to ``ileak_step`` (1 nA, in 1 us) at 0.7 ms, and the
+       trimmed offset measured on a threshold ramp before the step and
+       8 ms after it.
    * - ``startup_search``
      - ``runs/startup_search.sp``
      - The start-up bench (supply ramp over 10 us with every node
@@ -112,7 +113,7 @@ The summary exits non-zero if any run gave no figures.
    * - ``make runs-startup-mismatch``
      - ``startup_search``, 20 samples
      - tt, ss_hot
-     - not run yet
+     - 121 min
    * - ``make runs-pz-mismatch``
      - ``pulse`` at 0.2 nA, 20 samples and the nominal part
      - tt
@@ -122,9 +123,9 @@ The summary exits non-zero if any run gave no figures.
      - ss_cold, ff_hot_low, ss_cold_low_rc, ff_hot_high_rc
      - 29 min
    * - ``make runs-trim100``
-     - ``trim``, 100 samples
+     - ``trim``, 100 samples (40 run so far)
      - tt
-     - not run yet
+     - 81 min for 40
 
 CPU time is user and system time of the whole ``signoff sim`` with every
 ngspice run in it. Wall time is about half of it at ``-j 2``. The sample
@@ -139,6 +140,12 @@ and at 0, 0.1 and 1 nA of strip leakage the start-up bench and the channel
 bench ran, then the stability bench at six leakages from 0 to 1 nA, then
 the leakage step at every corner. The feedback drop and the baseline are the
 channel bench's levels before the first hit.
+
+::
+
+    signoff sim runs/runs.toml startup channel_leakage --corner CORNER --at ileak=LEAKAGE --seed 0 -j 2
+    signoff sim runs/runs.toml stability_leakage --corner CORNER --at ileak=0,1e-12,1e-11,3e-11,1e-10,1e-9 --seed 0 -j 2
+    signoff sim runs/runs.toml leakage_step --corner tt,ss_cold,ss_hot,ff_hot --at ileak=0 --seed 0 -j 2
 
 .. list-table:: Start-up and counting over the leakage range
    :header-rows: 1
@@ -260,41 +267,353 @@ than 1 us, so this is a bound, and no row covers it.
 The run took 128 min of CPU. It fails in two places.
 
 **The CSA leaves its operating point at 0 nA at tt and ss_cold.** With no
-strip leakage the output sits 132 mV (tt) and 141 mV (ss_cold) above the
-input (pad 0.798 V, ``out`` 0.929 V, ``vgf`` 1.039 V at tt; pad 0.615 V,
-``out`` 0.756 V, ``vgf`` 0.877 V at ss_cold), against a drop of 143 to
-176 mV the other way everywhere else. The pad clamps' net leakage therefore
-flows out of the input at 27 C and -10 C, and the feedback device returns it
-from the output. The gate servo sits at its clamp with a loop gain below
-unity even at 1 Hz, so the stability bench's operating-point check fails and
-no servo margin exists (the other loops hold 67.6 degrees or more there). The
-channel still starts and counts, so the function rows hold. The clamps were
-sized for a net inward leakage at 85 C only (design review, R13). The fix
-at the cause is a clamp pair whose net leakage flows into the input at every
-temperature of the range, for example a PMOS clamp whose leakage exceeds the
-NMOS clamp's at -10 C and 27 C as well, checked again by this run at 0 nA.
+strip leakage the output sits 132 mV (tt) and 141 mV (ss_cold) above the input
+(pad 0.798 V, ``out`` 0.929 V, ``vgf`` 1.039 V at tt; pad 0.615 V, ``out``
+0.756 V, ``vgf`` 0.877 V at ss_cold), against a drop of 143 to 176 mV the
+other way everywhere else. The input node's own leakage (the pad clamps and
+the devices on the input) therefore flows out of the input at 27 C and -10 C,
+and the feedback device returns it from the output. The gate servo has lost
+control, with a loop gain below unity even at 1 Hz, so the stability bench's
+operating-point check fails and no servo margin exists (the other loops hold
+67.6 degrees or more there). The channel still starts and counts, so the
+function rows hold. The clamps were sized for a net inward leakage at 85 C
+only (design review, R13). The fix at the cause is a clamp pair whose net
+leakage flows into the input at every temperature of the range, for example a
+PMOS clamp whose leakage exceeds the NMOS clamp's at -10 C and 27 C as well,
+checked again by this run at 0 nA.
 
-**The gate servo's margin falls below 60 degrees between about 1 and
-30 pA.** The worst figures are 16.3 degrees at 1 pA at ss_cold (crossover
-353 Hz), 39.6 degrees at 10 pA at tt (1.14 kHz) and 57.5 degrees at 10 pA at
-ss_hot (685 Hz). This is design review R16: the servo's plant has a pole at
-I_leak/(C_f U_T), which moves below the crossover as the current through the
-feedback device falls. At the lowest leakages the margin recovers at tt and
-ss_hot because the clamps' own leakage subtracts from the strip's and the
-servo's loop gain falls with it (24.9 dB at 1 Hz at 1 pA against 35.7 dB at
-10 pA at tt). At ff_hot the clamps add tens of pA into the input, so the
-margin holds down to 0 nA. The fix at the cause is the one proposed in R16,
-a lower servo crossover by degeneration of the servo pair. The margin must
-then hold down to the lowest net current through the feedback device that
-the clamp fix leaves. Today 60 degrees are reached at 30 pA with the
-crossover at 0.8 to 1.6 kHz, so 1 pA needs a crossover about thirty times
-lower, and a servo gain that scales with the feedback current may serve
-better than a fixed one.
+**The gate servo's margin falls below 60 degrees between about 1 and 30 pA.**
+The worst figures are 16.3 degrees at 1 pA at ss_cold (crossover 353 Hz), 39.6
+degrees at 10 pA at tt (1.14 kHz) and 57.5 degrees at 10 pA at ss_hot (685
+Hz). This is design review R16: the servo's plant has a pole at I_leak/(C_f
+U_T), which moves below the crossover as the current through the feedback
+device falls. At the lowest currents the servo's gain falls as well (at 1 Hz,
+from 33.2 dB at 30 pA to 19.7 dB at 0 nA at ss_hot, and from 35.7 dB at 10 pA
+to 24.9 dB at 1 pA at tt), the crossover moves down with the pole, and the
+margin recovers, so the worst case lies between 1 and 10 pA. Where exactly
+depends on the clamps' net leakage at the corner. At ff_hot the clamps' own
+leakage into the input keeps the servo's gain and its margin at 0 nA (67.9
+degrees). The fix at the cause is the one proposed in R16, a lower servo
+crossover by degeneration of the servo pair. The margin must then hold down to
+the lowest net current through the feedback device that the clamp fix leaves.
+Today 60 degrees are reached at 30 pA with the crossover at 0.8 to 1.6 kHz, so
+1 pA needs a crossover about thirty times lower, and a servo gain that scales
+with the feedback current may serve better than a fixed one.
 
 Start-up and search with mismatch
 ---------------------------------
 
-This run has not been made yet.
+``make runs-startup-mismatch`` ran at commit e0db753 (2026-12-21): 20
+mismatch samples at tt and at ss_hot, 1 nA of strip leakage. Each sample
+ramps the supply from a discharged channel, holds ``rst`` for 1 ms, and runs
+the search after its default start wait of 16384 cycles, so ``half`` rises
+at 9.19 ms. The baseline error is the shaper output less its settled value
+at 12 ms (which moved by at most 0.023 mV in the last millisecond), taken
+when ``rst`` falls and when the search starts. The trimmed offset is the
+threshold at which the trimmed channel trips, less ``vbl``, measured 0.2 to
+2.6 ms after the search.
+
+::
+
+    signoff sim runs/runs.toml startup_search --corner CORNER --samples 20 --seed 0 -j 2
+
+The target now passes ``--at ileak=1e-9`` as well, which is the deck's own
+default.
+
+.. list-table:: Start-up and search with mismatch, 1 nA
+   :header-rows: 1
+
+   * - Sample
+     - tt, baseline at release (mV)
+     - tt, baseline at search start (mV)
+     - tt, code
+     - tt, trimmed offset (mV)
+     - ss_hot, baseline at release (mV)
+     - ss_hot, baseline at search start (mV)
+     - ss_hot, code
+     - ss_hot, trimmed offset (mV)
+   * - 1
+     - 24.7
+     - 0.010
+     - 27
+     - -0.81
+     - 27.3
+     - 0.094
+     - 27
+     - -1.22
+   * - 2
+     - -449.2
+     - 0.009
+     - 32
+     - -0.94
+     - -463.7
+     - 0.068
+     - 32
+     - -1.22
+   * - 3
+     - 323.8
+     - -0.006
+     - 31
+     - 0.03
+     - 336.5
+     - -0.067
+     - 31
+     - -0.65
+   * - 4
+     - 165.2
+     - -0.011
+     - 31
+     - -1.10
+     - 165.7
+     - -0.132
+     - 30
+     - -0.05
+   * - 5
+     - 482.3
+     - -0.005
+     - 36
+     - -0.84
+     - 497.1
+     - -0.086
+     - 36
+     - -0.96
+   * - 6
+     - 66.2
+     - -0.004
+     - 28
+     - 0.20
+     - 60.5
+     - 0.057
+     - 28
+     - 0.08
+   * - 7
+     - 209.4
+     - -0.004
+     - 29
+     - -0.81
+     - 202.5
+     - -0.072
+     - 28
+     - 0.54
+   * - 8
+     - -339.8
+     - 0.011
+     - 29
+     - -0.97
+     - -351.5
+     - 0.065
+     - 28
+     - 0.56
+   * - 9
+     - 3.6
+     - 0.005
+     - 30
+     - -1.09
+     - 7.3
+     - 0.042
+     - 30
+     - -1.01
+   * - 10
+     - -36.2
+     - -0.008
+     - 33
+     - -0.17
+     - -41.2
+     - -0.069
+     - 33
+     - -0.19
+   * - 11
+     - 104.6
+     - -0.012
+     - 31
+     - 0.35
+     - 102.5
+     - -0.067
+     - 31
+     - 0.43
+   * - 12
+     - 505.2
+     - -0.006
+     - 30
+     - -0.99
+     - 512.3
+     - -0.086
+     - 29
+     - 0.67
+   * - 13
+     - -694.5
+     - 0.020
+     - 31
+     - -0.10
+     - -722.4
+     - 0.147
+     - 31
+     - -0.59
+   * - 14
+     - 63.4
+     - -0.001
+     - 31
+     - -1.03
+     - 52.3
+     - 0.061
+     - 30
+     - 0.60
+   * - 15
+     - -511.4
+     - 0.008
+     - 32
+     - -0.02
+     - -531.6
+     - 0.074
+     - 32
+     - -0.29
+   * - 16
+     - -111.2
+     - -0.004
+     - 38
+     - 0.34
+     - -110.1
+     - -0.042
+     - 38
+     - 0.19
+   * - 17
+     - -87.2
+     - -0.010
+     - 34
+     - -0.50
+     - -95.3
+     - -0.081
+     - 34
+     - -0.77
+   * - 18
+     - 22.9
+     - 0.005
+     - 30
+     - -1.27
+     - 19.3
+     - 0.043
+     - 30
+     - -1.34
+   * - 19
+     - -130.3
+     - -0.004
+     - 29
+     - -0.10
+     - -134.5
+     - -0.037
+     - 29
+     - -0.17
+   * - 20
+     - 256.4
+     - -0.010
+     - 29
+     - -0.49
+     - 265.4
+     - -0.103
+     - 29
+     - -1.01
+
+Reset leaves a mismatched part with its baseline far off, up to 694 mV at tt
+and 722 mV at ss_hot (sample 13), because the fast holder regulates stage 1
+while ``rst`` is high and stage 2's offset is then amplified by about 10
+(design review, R14). The spread at release is about 300 mV rms at tt, far
+above the 21 mV rms that R14 estimated, so the holder leaves its fast mode
+with a large-signal error on most parts. By the start of the search the baseline has settled
+within 0.02 mV at tt and 0.15 mV at ss_hot on every sample, less than a
+tenth of a trim step, and every trimmed offset lies within 1.34 mV (limit
+6 mV, stretch 3 mV). The default start wait therefore holds R14 closed on
+these 40 parts. Nothing failed. The run took 121 min of CPU. How much of
+the wait is used was not measured, and the run was made at 1 nA only. The
+start-up bench takes 3.5 to 4.8 ms to settle at 0 nA without mismatch against
+1.7 to 2.9 ms at 1 nA, so the same run was started at 0 nA and tt with
+``make runs-startup-mismatch STARTUP_LEAKAGE=0 MISMATCH_CORNERS=tt`` at
+commit ce7666d (the tree differed from it in this document only). It was
+stopped after 14 of its 20 samples, for lack of time in this pass, so its
+CPU time was not recorded (about 2.5 min a sample).
+
+.. list-table:: Start-up and search with mismatch, 0 nA, tt
+   :header-rows: 1
+
+   * - Sample
+     - baseline at release (mV)
+     - baseline at search start (mV)
+     - code
+     - trimmed offset (mV)
+   * - 1
+     - 25.3
+     - 0.053
+     - 27
+     - -0.75
+   * - 2
+     - -449.3
+     - 0.038
+     - 32
+     - -0.90
+   * - 3
+     - 324.4
+     - 0.018
+     - 31
+     - 0.07
+   * - 4
+     - 165.2
+     - 0.015
+     - 31
+     - -1.04
+   * - 5
+     - 483.0
+     - 0.030
+     - 36
+     - -0.78
+   * - 6
+     - 66.7
+     - 0.043
+     - 28
+     - 0.26
+   * - 7
+     - 210.2
+     - 0.026
+     - 29
+     - -0.76
+   * - 8
+     - -339.8
+     - 0.040
+     - 29
+     - -0.92
+   * - 9
+     - 4.3
+     - 0.034
+     - 30
+     - -1.04
+   * - 10
+     - -35.9
+     - 0.052
+     - 33
+     - -0.11
+   * - 11
+     - 105.0
+     - 0.038
+     - 31
+     - 0.40
+   * - 12
+     - 505.9
+     - 0.030
+     - 30
+     - -0.93
+   * - 13
+     - -693.8
+     - 0.054
+     - 31
+     - -0.05
+   * - 14
+     - 64.1
+     - 0.012
+     - 31
+     - -1.00
+
+On these 14 samples the baseline has settled within 0.054 mV at the search
+start and every trimmed offset lies within 1.04 mV, so the default start
+wait holds at 0 nA too. Samples 15 to 20 at 0 nA, and 0 nA at ss_hot, were
+not run.
 
 Pole-zero cancellation with mismatch
 ------------------------------------
@@ -304,6 +623,10 @@ at tt with 0.2 nA of strip leakage, on the nominal part and 20 mismatch
 samples. The recovery figure is the distance of the shaper output from its
 baseline 8 us after the hit, whose limit is 5 mV, and the undershoot that of
 the specification (at most 5% of the peak).
+
+::
+
+    signoff sim runs/runs.toml pulse --corner tt --samples 20 --at ileak=2e-10 --seed 0 -j 2
 
 .. list-table:: Pulse at 0.2 nA, tt
    :header-rows: 1
@@ -420,6 +743,10 @@ Crossings
 shortest bench once at the four crossings, judged by the channel's rows.
 Every bench runs the peaking code fixed at 2, as in the sign-off run.
 
+::
+
+    signoff sim runs/runs.toml pulse dac stability startup noise --corner CORNER --seed 0 -j 2
+
 .. list-table:: Rows at the crossings
    :header-rows: 1
 
@@ -500,7 +827,61 @@ and ``ff_hot_high_rc`` kept as a row if its ENC still misses.
 Trim over 100 samples
 ---------------------
 
-This run has not been made yet.
+``make runs-trim100 TRIM_SAMPLES=40`` ran at commit d107122 (2026-12-22):
+the trim bench at tt on the first 40 of the target's 100 samples (seeds 1 to
+40). The full 100 samples take about 200 min of CPU and did not fit into this
+pass.
+
+::
+
+    signoff sim runs/runs.toml trim --corner tt --samples 40 --seed 0 -j 2
+
+.. list-table:: Trim over 40 samples, tt (mV)
+   :header-rows: 1
+
+   * - Figure
+     - Min
+     - 5%
+     - 25%
+     - 50%
+     - 75%
+     - 95%
+     - Max
+   * - untrimmed offset inside the range (``range_margin_mv``)
+     - 46.07
+     - 50.02
+     - 55.41
+     - 56.97
+     - 58.73
+     - 61.20
+     - 63.90
+   * - offset after trim (``offset_trimmed_mv``)
+     - 0.01
+     - 0.06
+     - 0.24
+     - 0.52
+     - 0.92
+     - 1.19
+     - 1.25
+
+Both rows hold on every sample: the untrimmed offset lies at least 46.07 mV
+inside the range (sample 16, limit 0) and the offset after trim is at most
+1.25 mV (sample 18, limit 6 mV, stretch 3 mV). The first 20 samples give the
+figures of the sign-off run (46.1 and 1.25 mV). The codes found lie between
+26 and 38, and ``sh`` moved by at most 0.1 uV between the codes of a search.
+The run took 81 min of CPU.
+
+The DAC step with mismatch, which the bench derives from the drops on the two
+R_T at the found code, spreads from 1.846 to 2.032 mV (median 1.948 mV). It
+lies above 2 mV on 3 samples and below 1.905 mV, where 63 steps no longer
+span 60 mV each side, on 10 of the 40. The DAC's range and step rows are
+judged on the nominal part only, so no row fails, and the row that carries
+the range with mismatch (the untrimmed offset inside the range) holds with
+46 mV to spare. The step is a resistor ratio times ``vbl``, so its spread
+comes from the converter's offset on its 0.25 V, from the mirrors that copy
+I_u into the units, and from R_ref against R_T. The proposed fix is to size
+these for a step spread well under 1% (sigma), after a mismatch run of the
+dac bench has split the spread between them.
 
 Open items
 ----------
@@ -511,7 +892,8 @@ Open items
    * - Case
      - Run
      - Proposed fix
-   * - CSA output above its input at 0 nA (tt, ss_cold), servo at its clamp
+   * - CSA output above its input at 0 nA (tt, ss_cold), servo without
+       control
      - ``runs-leakage``
      - pad clamps with a net inward leakage at every temperature
    * - servo margin below 60 degrees from 1 to 30 pA (tt, ss_cold, ss_hot)
@@ -525,3 +907,11 @@ Open items
        (ff_hot_high_rc)
      - ``runs-crossings``
      - per-corner peaking code (design review, R8)
+   * - DAC step with mismatch from 1.846 to 2.032 mV (no row judges it)
+     - ``runs-trim100``
+     - converter offset and R_ref against R_T sized for under 1% step
+       spread
+   * - trim over samples 41 to 100; start-up and search at 0 nA on samples
+       15 to 20 at tt and at ss_hot
+     - not run
+     - to be run next
