@@ -84,7 +84,7 @@ C {lab_pin.sym} 860 410 0 1 {name=l43 lab=vbn}
 C {lab_pin.sym} 820 440 0 0 {name=l44 lab=gpn}
 C {lab_pin.sym} 860 470 0 1 {name=l45 lab=vbnf}
 C {lab_pin.sym} 860 440 0 1 {name=l46 lab=vss}
-T {pseudo-resistor, about 130 Mohm at the replica's 0.2 nA, keeps the reference's noise off the sink} 900 480 0 0 0.18 0.18 {}
+T {pseudo-resistor, about 40 Mohm at the replica's 0.8 nA, keeps the reference's noise off the sink} 900 480 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 440 0 0 {name=MRN W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 410 0 1 {name=l47 lab=gpn}
 C {lab_pin.sym} 1240 440 0 0 {name=l48 lab=gpn}
@@ -102,25 +102,25 @@ C {lab_pin.sym} 20 630 0 1 {name=l55 lab=vbq}
 C {lab_pin.sym} -20 660 0 0 {name=l56 lab=vbq}
 C {lab_pin.sym} 20 690 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 20 660 0 1 {name=l58 lab=vss}
-T {reference for the 0.2 nA sink} 60 700 0 0 0.18 0.18 {}
+T {reference for the 0.8 nA sink} 60 700 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 660 0 0 {name=MQ3 W=0.42 L=19 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 630 0 1 {name=l59 lab=vpq}
 C {lab_pin.sym} 400 660 0 0 {name=l60 lab=vbq}
 C {lab_pin.sym} 440 690 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 440 660 0 1 {name=l62 lab=vss}
-T {about 0.2 nA; L of 20 has no model at ss, -10 C} 480 700 0 0 0.18 0.18 {}
+T {about 0.8 nA at tt (0.4 to 0.8 nA over the corners); L of 20 has no model at ss, -10 C} 480 700 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 660 0 0 {name=MQ4 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 690 0 1 {name=l63 lab=vpq}
 C {lab_pin.sym} 820 660 0 0 {name=l64 lab=vpq}
 C {lab_pin.sym} 860 630 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 860 660 0 1 {name=l66 lab=vdd}
-T {mirror for the 0.2 nA source} 900 700 0 0 0.18 0.18 {}
+T {mirror for the 0.8 nA sources} 900 700 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 660 0 0 {name=MQ5 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 690 0 1 {name=l67 lab=gpn}
 C {lab_pin.sym} 1240 660 0 0 {name=l68 lab=vpq}
 C {lab_pin.sym} 1280 630 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 1280 660 0 1 {name=l70 lab=vdd}
-T {0.2 nA into the replica} 1320 700 0 0 0.18 0.18 {}
+T {0.8 nA into the replica} 1320 700 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 660 0 0 {name=C4 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1680 630 0 0 {name=l71 lab=vbnf}
 C {lab_pin.sym} 1680 690 0 0 {name=l72 lab=vss}
@@ -287,7 +287,7 @@ C {lab_pin.sym} 860 1950 0 1 {name=l176 lab=vcp}
 C {lab_pin.sym} 820 1980 0 0 {name=l177 lab=gqc}
 C {lab_pin.sym} 860 2010 0 1 {name=l178 lab=vcpf}
 C {lab_pin.sym} 860 1980 0 1 {name=l179 lab=vss}
-T {pseudo-resistor, about 130 Mohm, keeps the pmos bias chain's noise off the cascode gate} 900 2020 0 0 0.18 0.18 {}
+T {pseudo-resistor, about 40 Mohm, keeps the pmos bias chain's noise off the cascode gate} 900 2020 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1980 0 0 {name=C6 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260 1950 0 0 {name=l180 lab=vdd}
 C {lab_pin.sym} 1260 2010 0 0 {name=l181 lab=vcpf}
@@ -327,7 +327,7 @@ C {lab_pin.sym} 1700 2230 0 1 {name=l202 lab=gqv}
 C {lab_pin.sym} 1660 2200 0 0 {name=l203 lab=vpq}
 C {lab_pin.sym} 1700 2170 0 1 {name=l204 lab=vdd}
 C {lab_pin.sym} 1700 2200 0 1 {name=l205 lab=vdd}
-T {about 50 pA into the replica filter's bias diode} 1740 2240 0 0 0.18 0.18 {}
+T {about 0.2 nA into the replica filter's bias diode, a quarter of its neighbours'} 1740 2240 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2420 0 0 {name=MRV W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2390 0 1 {name=l206 lab=gqv}
 C {lab_pin.sym} -20 2420 0 0 {name=l207 lab=gqv}
@@ -339,11 +339,11 @@ C {lab_pin.sym} 440 2390 0 1 {name=l210 lab=vir}
 C {lab_pin.sym} 400 2420 0 0 {name=l211 lab=gqv}
 C {lab_pin.sym} 440 2450 0 1 {name=l212 lab=vinr}
 C {lab_pin.sym} 440 2420 0 1 {name=l213 lab=vss}
-T {pseudo-resistor, about 500 Mohm, keeps the bias chain's noise off the shaper's reference} 480 2460 0 0 0.18 0.18 {}
+T {pseudo-resistor, about 150 Mohm, keeps the bias chain's noise off the shaper's reference} 480 2460 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2420 0 0 {name=C7 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 2390 0 0 {name=l214 lab=vinr}
 C {lab_pin.sym} 840 2450 0 0 {name=l215 lab=vss}
-T {3.2 pF, filter corner near 100 Hz} 900 2460 0 0 0.18 0.18 {}
+T {3.2 pF, filter corner near 300 Hz} 900 2460 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 2420 0 0 {name=MBY4 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 2390 0 1 {name=l216 lab=vir}
 C {lab_pin.sym} 1240 2420 0 0 {name=l217 lab=rst}
@@ -355,7 +355,7 @@ C {lab_pin.sym} 1700 2450 0 1 {name=l220 lab=gqc}
 C {lab_pin.sym} 1660 2420 0 0 {name=l221 lab=vpq}
 C {lab_pin.sym} 1700 2390 0 1 {name=l222 lab=vdd}
 C {lab_pin.sym} 1700 2420 0 1 {name=l223 lab=vdd}
-T {0.2 nA into the cascode filter's bias diode} 1740 2460 0 0 0.18 0.18 {}
+T {0.8 nA into the cascode filter's bias diode} 1740 2460 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2640 0 0 {name=MRC W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2610 0 1 {name=l224 lab=gqc}
 C {lab_pin.sym} -20 2640 0 0 {name=l225 lab=gqc}

@@ -139,7 +139,7 @@ that column means the fix or the covering run does not exist yet.
        times larger: 412 e at tt.
      - blocks the ENC row
      - Degenerated mirror, a larger sink, and RC filters on the sink's gate
-       (a replica-biased pseudo-resistor of about 130 MOhm into 20 pF) and
+       (a replica-biased pseudo-resistor of about 40 MOhm into 20 pF) and
        on both cascode gates, bypassed while ``rst`` is high. A first
        filter resistor of 0.26 to 0.73 MOhm (a long device held on) added
        40 to 63 e of its own.
@@ -232,8 +232,8 @@ that column means the fix or the covering run does not exist yet.
        filter (0.15 MOhm into 5 pF) had its corner near 200 kHz.
      - costs 4 to 5 e of the ENC margin at every corner
      - ``vinr`` leaves the CSA through an lvt pseudo-resistor of about
-       500 MOhm into 3.2 pF, and the cascode gate through one of about
-       130 MOhm into 5 pF, each biased by a diode-connected copy whose
+       150 MOhm into 3.2 pF, and the cascode gate through one of about
+       40 MOhm into 5 pF, each biased by a diode-connected copy whose
        source sits on the filtered node; both are bypassed while ``rst``
        is high.
      - noise bench with a summary count: each of the six devices under
