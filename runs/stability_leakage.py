@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 import stability  # noqa: E402
 from benchlib import (LEVELS, MeasurementError, check_levels, command_main, run_ngspice,  # noqa: E402
-                      signoff_paths)
+                      schematic_device, signoff_paths)
 
 # below this the strip leakage counts as zero when the printed source is compared with the request
 LEAKAGE_FLOOR = 1e-15
@@ -19,7 +19,8 @@ LEAKAGE_FLOOR = 1e-15
 def build_deck(root, header, netlist):
     loads = {}
     for name, cell, instance, terminal in stability.LOOPS:
-        netlist, loads[name] = stability.insert_probe(netlist, cell, instance, terminal, name)
+        reference = schematic_device(root, cell, instance)
+        netlist, loads[name] = stability.insert_probe(netlist, cell, reference, terminal, name)
     with open(os.path.join(root, "runs", "idle_leakage.spice")) as handle:
         stimuli = handle.read()
     control = stability.control_block(loads) + "print @ileak[dc]\n"
