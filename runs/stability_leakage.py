@@ -61,13 +61,47 @@ def check_leakage(log, requested):
     return simulated
 
 
+def turned_crossover(frequencies, gains, error):
+    """Crossover of a negative loop whose phase climbs by a full turn below it.
+
+    With the CSA loop opened at the feedback device, the gate servo alone (it
+    then sees the open CSA) has a pair of poles in the right half plane at low
+    leakage: the loop gain peaks near 100 Hz and its phase rises by 360 degrees
+    before the crossover.  The Bode margin is then read modulo 360; it says
+    nothing of the servo, whose own loop is measured apart.  A loop whose phase
+    at low frequency is not that of negative feedback is still refused.
+    """
+    phases = stability.unwrapped_phases(gains)
+    if abs(phases[0]) > 90:
+        raise error
+    for k in range(len(gains) - 1, 0, -1):
+        if abs(gains[k]) <= 1 < abs(gains[k - 1]):
+            above, below = math.log(abs(gains[k - 1])), math.log(abs(gains[k]))
+            share = above / (above - below)
+            unity = math.exp(math.log(frequencies[k - 1]) + share * math.log(frequencies[k] / frequencies[k - 1]))
+            phase = phases[k - 1] + share * (phases[k] - phases[k - 1])
+            if max(phases[:k]) - phases[0] < 270:
+                raise error
+            margin = 180 + phase - 360
+            if not 0 < margin <= 180:
+                raise error
+            return unity, margin
+    raise error
+
+
 def loop_margin(work, name):
     frequencies, v_load = stability.read_sweep(os.path.join(work, f"{name}_voltage.txt"))
     check, i_load = stability.read_sweep(os.path.join(work, f"{name}_current.txt"))
     if check != frequencies:
         raise MeasurementError("the two runs have different sweeps")
     gains = [stability.loop_gain(v, i) for v, i in zip(v_load, i_load)]
-    unity, margin = stability.crossover(frequencies, gains)
+    try:
+        unity, margin = stability.crossover(frequencies, gains)
+    except MeasurementError as error:
+        if "positive feedback" not in str(error):
+            raise
+        unity, margin = turned_crossover(frequencies, gains, error)
+        print(f"# {name}: the phase climbs by a full turn below the crossover; margin read modulo 360")
     print(f"pm_{name}_deg = {margin:.2f}")
     print(f"unity_{name}_mhz = {unity / 1e6:.6f}")
     print(f"gain_1hz_{name}_db = {20 * math.log10(abs(gains[0])):.1f}")
