@@ -2,15 +2,18 @@
 * Icarus's library for d_cosim starts only once in an ngspice session, so the first analysis
 * of a deck would be its only one with a working search. Verilator's restarts with each.
 
-* 2 MHz clock and the logic reset, released at 1 us
-vclk clk_source 0 pulse 0 {vdd} 0 2n 2n 248n 500n
-rclk clk_source clk 1k
-cclk clk 0 5f
+* 2 MHz clock, made in the event domain so that its edges cost the transient no
+* analog breakpoints; it starts high and rises every 500 ns. The logic reset is
+* released at 1 us
+vclk_control clk_control 0 0
+aclk clk_control clk_d clock
+.model clock d_osc(cntl_array=[-1 1] freq_array=[2e6 2e6] duty_cycle=0.5 init_phase=180
++ rise_delay=1e-10 fall_delay=1e-10)
 vrstn rstn_source 0 pwl 0 0 1u 0 1.002u {vdd}
 rrstn rstn_source rst_n 1k
 crstn rst_n 0 5f
 
-abridge_in [clk rst_n hit] [clk_d rst_n_d hit_d] to_logic
+abridge_in [rst_n hit] [rst_n_d hit_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 asearch [clk_d rst_n_d hit_d] [d5_d d4_d d3_d d2_d d1_d d0_d half_d done_d] search
