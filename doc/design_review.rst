@@ -59,8 +59,8 @@ that column means the fix or the covering run does not exist yet.
        when the output sits high at power-up. ``rst`` no longer forces the
        feedback device open (see R17). It bypasses the bias filters and runs
        the baseline holder fast, and must stay high for 1 ms.
-     - startup bench at every corner (1 nA); the runs at 0.1 nA and 0 nA
-       are open (R13)
+     - startup bench at every corner (1 nA); start-up runs at 0.1 nA and
+       0 nA at every corner (R13)
    * - R4
      - The noise of Mp, Rs and the baseline holder was budgeted at under
        15 e, but Mp's noise refers to the input divided by sqrt N, Rs adds
@@ -105,9 +105,11 @@ that column means the fix or the covering run does not exist yet.
        The pulse, noise and channel benches first choose the code whose
        peaking time lies nearest 1.0 us by short pulse runs, walking from
        code 2, and print it.
-     - pulse and noise benches at every corner: codes 2, 0, 0 and 3 give
-       1.070, 0.985, 1.050 and 0.979 us (tt, ss_cold, ss_hot, ff_hot,
-       extracted pad and CSA, CI run of ``signoff run``)
+     - closed: pulse and noise benches at every corner; codes 2, 0, 0 and
+       3 give 1.059, 0.980, 1.039 and 0.979 us (tt, ss_cold, ss_hot,
+       ff_hot, extracted pad and CSA, CI run at commit 3a0e13f), and at the
+       crossings 0.870 us (code 3, ss_cold_low_rc) and 1.109 us (code 0,
+       ff_hot_high_rc) (``make runs-crossings``, commit 3a2a209)
    * - R9
      - In silicon the shaper output carries about 21 mV rms of noise at the
        search, and a majority of 5 samples a bit leaves 45% of channels
@@ -129,10 +131,12 @@ that column means the fix or the covering run does not exist yet.
        peaking code chosen); a three-device stack (0.95 to 1.04 times).
        The three-device stack is used, with the shaper's 100 copies
        stacked the same way and the operating point found as in R20.
-     - noise bench at every corner: 134, 127, 138 and 137 e on the CSA
-       schematic with the extracted pad (``signoff sim ... noise``), 136,
-       128, 139 and 138 e on the extracted pad and CSA (front-end and
-       channel runs of CI)
+     - closed: noise bench at every corner on the extracted pad and CSA,
+       133.9, 126.1, 137.2 and 136.2 e (tt, ss_cold, ss_hot, ff_hot; both
+       configurations of the CI run at commit 3a0e13f, with the feedback
+       capacitor trimmed for the drawn wiring); 144.8 e at the crossing
+       ff_hot_high_rc (``make runs-crossings``). Before the trim, at commit
+       afc71a1: 136.3, 128.2, 139.1 and 138.4 e
    * - R11
      - The CSA's 400 uA sink copied the 10 uA reference forty times, so the
        reference's noise, and the bias block's, reached the input forty
@@ -186,18 +190,29 @@ that column means the fix or the covering run does not exist yet.
        1 nA and 30 to 37 mV at 0.1 to 0.3 nA, so about 11% of channels miss
        the recovery row at low leakage.
      - costs yield on the recovery row
-     - Proposed: a larger feedback device or the stack of R10 (3.5%
-       sigma). Open.
-     - open: a pulse run at 0.2 nA with mismatch
+     - The three-device stack of R10, whose 100 copies in the shaper are
+       stacked the same way, and the feedback capacitor trimmed for the
+       drawn wiring between the CSA input and output (design failure note
+       on the pole-zero wiring).
+     - closed: pulse run at 0.2 nA on 20 mismatch samples at tt
+       (``make runs-pz-mismatch``, commit bce6053, extracted pad and
+       CSA): recovery 0.63 mV nominal, median 1.24 mV and at most 4.06 mV
+       over the samples (limit 5), undershoot at most 0.63%
    * - R16
      - The gate servo's plant has a pole at Cf U_T / I_leak, so its phase
        margin falls to 60 degrees at 26 pA of leakage and to 24 degrees at
        3 pA.
      - breaks the stability rule near zero leakage
-     - Proposed: lower the servo crossover to 300 Hz by degeneration.
-       Open.
-     - stability bench at 1 nA (89 to 90 degrees); the low-leakage case
-       is open
+     - Not fixed in the circuit. The README states a strip leakage of
+       0.1 to 1 nA for every row, where the servo has 79.5 degrees or more
+       at every corner. The proposed fix, a servo crossover lowered by
+       degeneration, is not built.
+     - stability run at 0, 1, 10, 30, 100 and 1000 pA at every corner
+       (``make runs-leakage``, commit acf426e, extracted pad and CSA):
+       every loop holds 60 degrees from 30 pA up at every corner (servo
+       60.8 degrees at tt, 30 pA, the least); below that the servo has
+       34.6 degrees at 10 pA (tt) and 9.2 at 1 pA (ss_cold). Open below
+       30 pA, listed in ``signoff/pending``.
    * - R17
      - The plan's R3 fix forced ``vgf`` to the supply while ``rst`` was
        high. ``vgf`` also drives the shaper's 100 copies of the feedback
@@ -301,7 +316,9 @@ that column means the fix or the covering run does not exist yet.
        of kind analog (DRC in both decks, LVS, capacitance extraction); the
        noise bench runs on their extracted netlist with the rest of the
        channel on transistors, and every channel row does too.
-     - ``signoff run signoff/frontend.toml``: 136, 128, 139 and 138 e
+     - ``signoff run signoff/frontend.toml`` (CI run at commit 3a0e13f):
+       133.9, 126.1, 137.2 and 136.2 e, DRC clean in both decks, LVS
+       matched
    * - C5
      - If ``half`` acted like a smaller code bit, the noiseless residual
        would sit 0.5 to 1.5 steps on one side.

@@ -348,6 +348,16 @@ def summarise_trim(base):
         worst = max(good, key=lambda run: run.figure("offset_trimmed_mv"))
         closest = min(good, key=lambda run: run.figure("range_margin_mv"))
         out.append(f"largest trimmed offset at sample {worst.sample}, smallest range margin at sample {closest.sample}")
+        signed = [run.figure("offset_signed_mv") for run in good if run.holds(["offset_signed_mv"])]
+        if len(signed) > 1:
+            mean = sum(signed) / len(signed)
+            spread = math.sqrt(sum((value - mean) ** 2 for value in signed) / (len(signed) - 1))
+            out.append(f"signed trimmed offset: mean {mean:.3f} mV, standard deviation {spread:.3f} mV "
+                       f"over {len(signed)} samples")
+        steps = [run.figure("step_mv") for run in good if run.holds(["step_mv"])]
+        if steps:
+            out.append(f"DAC step at the found code: {min(steps):.3f} to {max(steps):.3f} mV, "
+                       f"{sum(step > 2 for step in steps)} of {len(steps)} above 2 mV (no row judges it)")
     return out, broken, cpu
 
 

@@ -27,20 +27,21 @@ the trim DAC and the discriminator on their transistor schematics.
 ## Results
 
 The figures come from the CI run `signoff run signoff/channel.toml` at commit
-afc71a1, on the extracted input pad and CSA (capacitance only) and the
-transistor schematics of the other cells. Limits are the specification's.
-Rows not met, and parts not built yet, are listed in `signoff/pending` with
-their reason.
+3a0e13f, on the extracted input pad and CSA (capacitance only) and the
+transistor schematics of the other cells; signoff's table labels them "on
+the schematic" for that reason. Limits are the specification's. Rows not
+met, and parts not built yet, are listed in `signoff/pending` with their
+reason.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| ENC, 1 nA (e rms) | at most 150 | 136.3 | 128.2 | 139.1 | 138.4 |
-| ENC, 0.1 nA (e rms, stretch) | at most 80 | 64.9 | | | |
+| ENC, 1 nA (e rms) | at most 150 | 133.9 | 126.1 | 137.2 | 136.2 |
+| ENC, 0.1 nA (e rms, stretch) | at most 80 | 64.4 | | | |
 | peaking code chosen by the bench | | 2 | 0 | 0 | 3 |
-| shaper peak, 2200 e (mV) | 200 to 500 | 300.6 | 258.2 | 263.9 | 342.8 |
-| peaking time (us) | 0.8 to 1.3 | 1.070 | 0.985 | 1.050 | 0.979 |
-| baseline 8 us after a hit (mV) | at most 5 | 2.58 | 2.29 | 2.58 | 2.83 |
-| undershoot (% of peak) | at most 5 | 0.009 | 0.004 | 0.003 | 0.011 |
+| shaper peak, 2200 e (mV) | 200 to 500 | 330.7 | 283.5 | 290.7 | 377.3 |
+| peaking time (us) | 0.8 to 1.3 | 1.059 | 0.980 | 1.039 | 0.979 |
+| baseline 8 us after a hit (mV) | at most 5 | 0.20 | 0.37 | 0.03 | 0.50 |
+| undershoot (% of peak) | at most 5 | 0.003 | 0.000 | 0.010 | 0.009 |
 | power, idle (mW) | at most 1.7 | 1.323 | | | |
 | trim range (mV each side) | at least 60 | 61.50 | 61.60 | 61.54 | 61.34 |
 | trim step (mV) | at most 2 | 1.952 | 1.956 | 1.954 | 1.947 |
@@ -49,7 +50,7 @@ their reason.
 | signed offset after trim, mean of 20 samples (mV, own row) | within 0.488 | 0.19 | | | |
 | hits missed or counted twice | 0 | 0 | 0 | 0 | 0 |
 | smallest phase margin (deg) | at least 60 | 70.2 | 67.6 | 70.7 | 68.3 |
-| start-up to the baseline held within 2 mV (ms) | at most 10 | 1.04 | 2.55 | 6.23 | 3.38 |
+| start-up to the baseline held within 2 mV (ms) | at most 10 | 1.04 | 2.53 | 6.22 | 3.38 |
 | saturation margin of every tail, mirror and load (mV, own row) | at least 50 | 73.2 | 54.3 | 67.1 | 56.6 |
 | model ENC against transistors (%) | at most 15 | | | | |
 | logic bench, reset, setup, hold, routing | | | | | |
@@ -58,7 +59,21 @@ The last two rows are not built yet and stand in `signoff/pending`. The trim
 rows run 20 fixed-seed mismatch samples at tt with the search in the loop;
 every other row runs without mismatch at the corner given. The noise, pulse
 and channel benches first choose the peaking code whose peaking time lies
-nearest 1.0 us at their corner.
+nearest 1.0 us at their corner. Both planted faults are caught in that run:
+the layout fault by LVS of the CSA, the circuit fault by the trim-step row
+(3.93 mV).
+
+## Strip leakage
+
+The channel is specified for a strip leakage of 0.1 to 1 nA. Every row holds
+at 1 nA (the table above), the stretch ENC row at 0.1 nA, and the long runs
+of `doc/runs.rst` show at 0.1 nA at every corner a start-up of 2.3 to
+4.2 ms, every hit counted once, and at least 60 degrees of phase margin in
+every loop (the gate servo 79.5 degrees or more). Without strip leakage the
+channel still starts and counts every hit at every corner, but it is not
+specified there: below 30 pA the gate servo's margin falls under 60 degrees
+(34.6 degrees at 10 pA, tt), and at 0 nA and ss_hot the baseline takes
+10.7 ms to settle within 2 mV. Both stand in `signoff/pending`.
 
 The front end's own configuration, `signoff run signoff/frontend.toml`, ends
 in SIGNOFF PASS: DRC in the KLayout deck and in Magic's full rules, LVS and
