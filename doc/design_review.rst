@@ -168,10 +168,17 @@ that column means the fix or the covering run does not exist yet.
        clamped feedback device can return only 38 pA, so the CSA output
        stays at the rail.
      - blocks start-up at low leakage and the channel at 0 nA
-     - Proposed: balance the pad clamps' hot leakage, let the servo reach
-       vdd - 0.15 V, release the CSA before the holder leaves its fast
-       mode. Open.
-     - open: start-up runs at 0.1 nA and 0 nA at ss_hot and ff_hot
+     - Pad clamps resized so that their net leakage flows into the input at
+       the hot corners (design failure note on the pad clamps); the servo is
+       clamped so that the stack is never fully off (R3), and ``rst`` does
+       not touch the stack or its copies (R17).
+     - start-up and channel runs at 0, 0.1 and 1 nA at every corner
+       (``make runs-leakage``, commits ab452a0 and 3a0e13f, extracted pad
+       and CSA): at 0.1 nA start-up in 2.31 to 4.21 ms and every hit
+       counted; at 0 nA every hit counted at every corner and start-up in
+       6.5 to 7.5 ms, except ss_hot, where the baseline still moves 1.37 mV
+       between 10 and 12 ms (within 2 mV from 10.7 ms). Closed from 0.1 nA
+       up; the case at 0 nA and ss_hot is listed in ``signoff/pending``
    * - R14
      - While ``rst`` is high the fast holder regulates stage 1's output,
        so at release the shaper output still carries stage 2's offset
@@ -280,9 +287,13 @@ that column means the fix or the covering run does not exist yet.
      - the channel at 0 nA and the stability row at low leakage
      - Pad clamps resized so that the net clamp leakage flows into the
        input at the hot corners (see the design failure note); servo: see
-       R16.
+       R16. At ss_cold the NMOS clamp still leaks about 1 fA more than the
+       PMOS clamp, out of the input.
      - leakage runs at 0, 0.1 and 1 nA at every corner (``make
-       runs-leakage``)
+       runs-leakage``): every corner starts and counts at 0 nA, including
+       ff_hot (7.15 ms, drop 144 mV). The fA imbalance at ss_cold lies under
+       the simulator's gmin currents and is listed in ``signoff/pending``;
+       the servo below 30 pA as in R16
    * - S2
      - A search run before the sensor bias is on, followed by a step of
        the strip leakage to 1 nA, may leave a trimmed offset if the
@@ -290,7 +301,9 @@ that column means the fix or the covering run does not exist yet.
      - the trimmed offset after a leakage change
      - The holder is bipolar and integrating, so it has no residual that
        depends on the leakage.
-     - leakage step run (``make runs-leakage``)
+     - closed: leakage step run, search at 0 nA then 1 nA in 1 us, at every
+       corner (``make runs-leakage``, commit 3a0e13f): trimmed offset at
+       most 1.32 mV after the step, moved by at most 1.14 mV (ss_hot)
    * - S3
      - The AC peak read from the shaper's own input carries the pole-zero
        network's zero and reads 1.48 us for 1.05 us, so a code chosen by
