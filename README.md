@@ -104,7 +104,7 @@ operating-point guesses in `spice/channel.nodeset` that every bench includes.
 
 | Path | Contents |
 |---|---|
-| `cells/` | the five leaf cells as xschem schematics |
+| `cells/` | the five leaf cells as xschem schematics, the sources of the circuits (no generator) |
 | `layout/` | Magic scripts of the input pad and the CSA |
 | `spice/` | the channel, joining the cells, and its operating-point guesses |
 | `rtl/` | `trim_search` and its `d_cosim` wrapper |
