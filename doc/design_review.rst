@@ -189,7 +189,11 @@ that column means the fix or the covering run does not exist yet.
      - The search now waits 16384 clock cycles (8.2 ms at 2 MHz) after its
        reset by default. The trim and channel benches start from a settled
        operating point and run 8 cycles.
-     - open: a start-up run with mismatch
+     - closed: start-up followed by the search on 20 mismatch samples at
+       tt and ss_hot, 1 nA (``make runs-startup-mismatch``, commit
+       acf426e): baseline up to 898 mV off when ``rst`` falls, within
+       0.04 mV (tt) and 0.81 mV (ss_hot) when the search starts, trimmed
+       offsets within 1.54 mV
    * - R15
      - A single feedback device has a current spread of 8.4% (sigma) from
        mismatch against the average of its 100 copies. The pole-zero
@@ -320,7 +324,8 @@ that column means the fix or the covering run does not exist yet.
      - the trimmed offset in silicon
      - Start wait of 16384 cycles (R14).
      - start-up followed by the search on 20 mismatch samples at tt and
-       ss_hot (``make runs-startup-mismatch``)
+       ss_hot (``make runs-startup-mismatch``, as R14): trimmed offsets
+       within 1.54 mV
    * - C4
      - The binding ENC row could pass on the schematic while the drawn
        input pad and CSA, with their wiring, miss it.
