@@ -114,26 +114,36 @@ def subcircuit(netlist, cell):
     return lines
 
 
+def kit_model(fields):
+    """The kit transistor model named on an instance line, lower case, or None."""
+    return next((field.lower() for field in fields[1:] if re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", field.lower())), None)
+
+
 def mos_signature(fields):
     """Model and terminal nets of a kit transistor, drain and source unordered, or None."""
-    model = next((field.lower() for field in fields[1:] if re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", field.lower())), None)
+    model = kit_model(fields)
     if model is None or len(fields) < 6 or any("=" in field for field in fields[1:5]):
         return None
     drain, gate, source, body = (field.lower() for field in fields[1:5])
     return model, gate, body, frozenset((drain, source))
 
 
-def schematic_device(root, cell, instance):
-    """The fields of one transistor of a cell's schematic netlist in build/netlist."""
+def schematic_netlist(root, cell):
+    """The text of a cell's schematic netlist in build/netlist."""
     path = os.path.join(root, "build", "netlist", f"{cell}.spice")
     if not os.path.exists(path):
         raise MeasurementError(f"{path} is missing")
     with open(path) as handle:
-        for fields in subcircuit(handle.read(), cell):
-            if fields[0].lower() == instance.lower():
-                if mos_signature(fields) is None:
-                    raise MeasurementError(f"{instance} in {cell} is not a kit transistor")
-                return fields
+        return handle.read()
+
+
+def schematic_device(root, cell, instance):
+    """The fields of one transistor of a cell's schematic netlist in build/netlist."""
+    for fields in subcircuit(schematic_netlist(root, cell), cell):
+        if fields[0].lower() == instance.lower():
+            if mos_signature(fields) is None:
+                raise MeasurementError(f"{instance} in {cell} is not a kit transistor")
+            return fields
     raise MeasurementError(f"no instance {instance} in {cell}")
 
 

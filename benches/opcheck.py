@@ -6,7 +6,8 @@ import os
 import re
 
 from benchlib import (CHANNEL_INSTANCES, MeasurementError, check_levels, command_main, copies, idle_deck,
-                      join_continuations, level_prints, run_ngspice, schematic_device, signoff_paths)
+                      kit_model, level_prints, run_ngspice, schematic_device, schematic_netlist,
+                      signoff_paths, subcircuit)
 
 # instances that must be saturated; diodes, switches, logic and the MOS resistors are left out
 SATURATED = {
@@ -28,24 +29,10 @@ MARGIN = 0.05
 def transistors(netlist, cell):
     """Instance name and model of every kit transistor in one subcircuit."""
     found = []
-    inside = False
-    seen = False
-    for line in join_continuations(netlist):
-        fields = line.split()
-        if not fields:
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == cell.lower():
-            inside = seen = True
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("x"):
-            for field in fields[1:]:
-                if re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", field.lower()):
-                    found.append((fields[0], field.lower()))
-                    break
-    if not seen:
-        raise MeasurementError(f"no subcircuit {cell} in the netlist")
+    for fields in subcircuit(netlist, cell):
+        model = kit_model(fields) if fields[0].lower().startswith("x") else None
+        if model:
+            found.append((fields[0], model))
     return found
 
 
@@ -94,12 +81,7 @@ def main():
     probes = {}
     for cell, patterns in SATURATED.items():
         # names come from the schematic; a drawn cell has its own names and one device a finger
-        path = os.path.join(root, "build", "netlist", f"{cell}.spice")
-        if not os.path.exists(path):
-            raise MeasurementError(f"{path} is missing")
-        with open(path) as handle:
-            schematic = handle.read()
-        for name, model in selected(transistors(schematic, cell), patterns):
+        for name, model in selected(transistors(schematic_netlist(root, cell), cell), patterns):
             for copy in copies(netlist, cell, schematic_device(root, cell, name)):
                 key = name if copy.lower() == name.lower() else f"{name}/{copy}"
                 probes[(cell, key)] = probe_name(cell, copy, model)

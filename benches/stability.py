@@ -98,10 +98,10 @@ def unwrapped_phases(gains):
     return phases
 
 
-def crossover(frequencies, gains):
-    """Unity-gain frequency and phase margin of a loop gain sampled over frequency.
+def unity_crossing(frequencies, gains):
+    """Unity-gain frequency, unwrapped phase there, and the index of the sample above it.
 
-    The crossover is the last fall through unity, so a stage loop that also
+    The crossing is the last fall through unity, so a stage loop that also
     carries a slow outer loop is judged where it hands over to the open stage.
     """
     if len(frequencies) != len(gains) or len(frequencies) < 2:
@@ -114,12 +114,18 @@ def crossover(frequencies, gains):
             above, below = math.log(abs(gains[k - 1])), math.log(abs(gains[k]))
             share = above / (above - below)
             log_f = math.log(frequencies[k - 1]) + share * math.log(frequencies[k] / frequencies[k - 1])
-            margin = 180 + phases[k - 1] + share * (phases[k] - phases[k - 1])
-            # a phase lead at the crossover means the probe sits in a positive loop
-            if margin > 180:
-                raise MeasurementError(f"phase at the crossover is {margin - 180:.0f} deg, positive feedback")
-            return math.exp(log_f), margin
+            return math.exp(log_f), phases[k - 1] + share * (phases[k] - phases[k - 1]), k - 1
     raise MeasurementError("loop gain never falls to unity in the sweep")
+
+
+def crossover(frequencies, gains):
+    """Unity-gain frequency and phase margin of a loop gain sampled over frequency."""
+    unity, phase, _ = unity_crossing(frequencies, gains)
+    margin = 180 + phase
+    # a phase lead at the crossover means the probe sits in a positive loop
+    if margin > 180:
+        raise MeasurementError(f"phase at the crossover is {phase:.0f} deg, positive feedback")
+    return unity, margin
 
 
 def gain_at(frequencies, gains, frequency):

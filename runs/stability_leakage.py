@@ -61,32 +61,28 @@ def check_leakage(log, requested):
     return simulated
 
 
-def turned_crossover(frequencies, gains, error):
-    """Crossover of a negative loop whose phase climbs by a full turn below it.
+def turned_crossover(frequencies, gains):
+    """Unity-gain frequency and phase margin of a negative loop, read modulo 360.
 
     With the CSA loop opened at the feedback device, the gate servo alone (it
     then sees the open CSA) has a pair of poles in the right half plane at low
     leakage: the loop gain peaks near 100 Hz and its phase rises by 360 degrees
     before the crossover.  The Bode margin is then read modulo 360; it says
     nothing of the servo, whose own loop is measured apart.  A loop whose phase
-    at low frequency is not that of negative feedback is still refused.
+    at low frequency is not that of negative feedback, or does not climb more
+    than half a turn above it below the crossover, is judged as the stability
+    bench judges it.
+    Returns the unity-gain frequency, the margin and whether it was turned.
     """
+    unity, phase, above = stability.unity_crossing(frequencies, gains)
     phases = stability.unwrapped_phases(gains)
-    if abs(phases[0]) > 90:
-        raise error
-    for k in range(len(gains) - 1, 0, -1):
-        if abs(gains[k]) <= 1 < abs(gains[k - 1]):
-            above, below = math.log(abs(gains[k - 1])), math.log(abs(gains[k]))
-            share = above / (above - below)
-            unity = math.exp(math.log(frequencies[k - 1]) + share * math.log(frequencies[k] / frequencies[k - 1]))
-            phase = phases[k - 1] + share * (phases[k] - phases[k - 1])
-            if max(phases[:k]) - phases[0] < 270:
-                raise error
-            margin = 180 + phase - 360
-            if not 0 < margin <= 180:
-                raise error
-            return unity, margin
-    raise error
+    turned = phase > 0 and abs(phases[0]) <= 90 and max(phases[:above + 1]) - phases[0] > 180
+    if not turned:
+        return (*stability.crossover(frequencies, gains), False)
+    margin = 180 + phase - 360
+    if not 0 < margin <= 180:
+        raise MeasurementError(f"phase at the crossover is {phase:.0f} deg after a full turn")
+    return unity, margin, True
 
 
 def loop_margin(work, name):
@@ -95,12 +91,8 @@ def loop_margin(work, name):
     if check != frequencies:
         raise MeasurementError("the two runs have different sweeps")
     gains = [stability.loop_gain(v, i) for v, i in zip(v_load, i_load)]
-    try:
-        unity, margin = stability.crossover(frequencies, gains)
-    except MeasurementError as error:
-        if "positive feedback" not in str(error):
-            raise
-        unity, margin = turned_crossover(frequencies, gains, error)
+    unity, margin, turned = turned_crossover(frequencies, gains)
+    if turned:
         print(f"# {name}: the phase climbs by a full turn below the crossover; margin read modulo 360")
     print(f"pm_{name}_deg = {margin:.2f}")
     print(f"unity_{name}_mhz = {unity / 1e6:.6f}")

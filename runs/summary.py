@@ -5,7 +5,9 @@ import argparse
 import math
 import os
 import re
+import statistics
 import sys
+import tomllib
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -14,8 +16,22 @@ POINT_SAMPLE = re.compile(r"_sample_(\d+)$")
 # ngspice's errors, a failed measure, and the closing line of a command bench that could not measure
 ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|\bfailed!\s*$|^Traceback|^(stability|stability_leakage|opcheck): ", re.IGNORECASE)
 
-# the specification's rule for every loop
-MARGIN_DEG = 60
+LIMITS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "signoff", "channel.limits.toml")
+
+
+def spec_limit(name, bound):
+    """One bound ("min" or "max") of a row of the specification's limits."""
+    with open(LIMITS, "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    for row in rows:
+        if row.get("name") == name and bound in row:
+            return row[bound]
+    raise SystemExit(f"summary: the limits have no {bound} for {name}")
+
+
+# the specification's rule for every loop, and its largest trim step
+MARGIN_DEG = spec_limit("stability", "min")
+STEP_MV = spec_limit("dac_lsb", "max")
 PERCENTILES = (5, 25, 50, 75, 95)
 
 
@@ -350,14 +366,13 @@ def summarise_trim(base):
         out.append(f"largest trimmed offset at sample {worst.sample}, smallest range margin at sample {closest.sample}")
         signed = [run.figure("offset_signed_mv") for run in good if run.holds(["offset_signed_mv"])]
         if len(signed) > 1:
-            mean = sum(signed) / len(signed)
-            spread = math.sqrt(sum((value - mean) ** 2 for value in signed) / (len(signed) - 1))
-            out.append(f"signed trimmed offset: mean {mean:.3f} mV, standard deviation {spread:.3f} mV "
-                       f"over {len(signed)} samples")
+            out.append(f"signed trimmed offset: mean {statistics.mean(signed):.3f} mV, standard deviation "
+                       f"{statistics.stdev(signed):.3f} mV over {len(signed)} samples")
         steps = [run.figure("step_mv") for run in good if run.holds(["step_mv"])]
         if steps:
             out.append(f"DAC step at the found code: {min(steps):.3f} to {max(steps):.3f} mV, "
-                       f"{sum(step > 2 for step in steps)} of {len(steps)} above 2 mV (no row judges it)")
+                       f"{sum(step > STEP_MV for step in steps)} of {len(steps)} above {STEP_MV:g} mV "
+                       f"(no row judges it)")
     return out, broken, cpu
 
 

@@ -64,29 +64,6 @@ class Margins(unittest.TestCase):
             opcheck.smallest({})
 
 
-class Copies(unittest.TestCase):
-
-    extracted = """.subckt csa in out vdd vss
-X0 x1 in vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=10
-X1 vdd in x1 vdd sky130_fd_pr__pfet_01v8 l=0.3 w=10
-X2 x1 in vdd vdd sky130_fd_pr__nfet_01v8 l=0.3 w=10
-X3 x1 in out vdd sky130_fd_pr__pfet_01v8 l=0.3 w=10
-.ends
-"""
-
-    def test_fingers_found_in_either_order(self):
-        reference = "XM1 x1 in vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=480".split()
-        self.assertEqual(opcheck.copies(self.extracted, "csa", reference), ["X0", "X1"])
-        self.assertEqual(opcheck.copies(NETLIST, "csa", reference), ["XM1"])
-
-    def test_no_copy_fails(self):
-        reference = "XM7 x7 in vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1".split()
-        with self.assertRaises(opcheck.MeasurementError):
-            opcheck.copies(self.extracted, "csa", reference)
-
-
-if __name__ == "__main__":
-    unittest.main()
 
 
 class Levels(unittest.TestCase):
@@ -108,3 +85,7 @@ class Levels(unittest.TestCase):
     def test_missing_level_fails(self):
         with self.assertRaises(opcheck.MeasurementError):
             opcheck.check_levels(self.good.replace("v(vbl) = 9.9975e-01\n", ""))
+
+
+if __name__ == "__main__":
+    unittest.main()

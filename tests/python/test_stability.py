@@ -7,6 +7,7 @@ import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "benches"))
 import stability  # noqa: E402
+from tests.python.test_benchlib import EXTRACTED, NETLIST, REFERENCE  # noqa: E402
 
 
 def two_pole(frequency, dc_gain, pole1, pole2):
@@ -126,28 +127,6 @@ class Sweep(unittest.TestCase):
             stability.read_sweep(self.write("1.0 2.0\n2.0 1.0\n"))
         with self.assertRaises(stability.MeasurementError):
             stability.read_sweep(self.write("1.0 2.0 0.0\n"))
-
-
-NETLIST = """.subckt amp in out vdd vss
-XM1 x1 in vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=480
-+ nf=48 ad=69.6
-XM2 out x1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
-.ends
-.subckt other a vss
-XM1 a a vss vss sky130_fd_pr__nfet_01v8 L=1 W=1
-.ends
-"""
-
-
-EXTRACTED = """.subckt amp in out vdd vss
-X0 x1 in vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=10
-X1 vdd in x1 vdd sky130_fd_pr__pfet_01v8 l=0.3 w=10
-X2 out x1 vss vss sky130_fd_pr__nfet_01v8 l=1 w=1
-X3 x1 out vdd vdd sky130_fd_pr__pfet_01v8 l=0.3 w=10
-.ends
-"""
-
-REFERENCE = "XM1 x1 in vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=480".split()
 
 
 class Probe(unittest.TestCase):
