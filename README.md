@@ -27,7 +27,7 @@ the trim DAC and the discriminator on their transistor schematics.
 ## Results
 
 The figures come from the CI run `signoff run signoff/channel.toml` at commit
-3a0e13f (the CI run at commit 81a820f gave the same figures), on the extracted input pad and CSA (capacitance only) and the
+3a0e13f (the CI runs at commits 81a820f and 540161c gave the same figures), on the extracted input pad and CSA (capacitance only) and the
 transistor schematics of the other cells; signoff's table labels them "on
 the schematic" for that reason. Limits are the specification's. Rows not
 met, and parts not built yet, are listed in `signoff/pending` with their
@@ -94,8 +94,9 @@ failed is on the pending list.
     make test       # the Icarus test of the search and the tests of the bench scripts
 
 `make signoff` runs both configurations whole. `.ci/run` does all of this
-from a clean tree; in a fresh clone with an empty HOME at commit 81a820f it
-took 11 min 22 s of wall time and 77 min 16 s of CPU (user) on 8 cores. The long runs outside CI (`make runs`, and its parts
+from a clean tree; in a fresh clone with an empty HOME it took 11 min 22 s of
+wall time and 77 min 16 s of CPU (user) on 8 cores at commit 81a820f, and
+14 min 6 s and 94 min 25 s at commit 540161c, with the same figures. The long runs outside CI (`make runs`, and its parts
 `runs-leakage`, `runs-startup-mismatch`, `runs-pz-mismatch`,
 `runs-crossings`, `runs-trim100`) and their results are described in
 `doc/runs.rst`. After a circuit change, `tools/nodeset.py` rewrites the
