@@ -73,19 +73,25 @@ def level_prints():
     return "".join(f"print {level}\n" for level in LEVELS)
 
 
-def check_levels(log):
-    """An operating point off the working one raises no error of its own, so its main levels are checked."""
+def printed_values(log, names, required=True):
+    """Values printed as 'name = number' in an ngspice log, for the names asked for."""
     values = {}
     for line in log.splitlines():
-        match = re.match(r"\s*(v\([\w.]+\))\s*=\s*(\S+)", line)
-        if match and match.group(1) in LEVELS:
+        match = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
             try:
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
-                raise MeasurementError(f"unreadable level: {line.strip()}")
-    missing = [level for level in LEVELS if level not in values]
-    if missing:
-        raise MeasurementError(f"levels not printed: {', '.join(missing)}")
+                raise MeasurementError(f"unreadable value: {line.strip()}")
+    missing = [name for name in names if name not in values]
+    if required and missing:
+        raise MeasurementError(f"not printed: {', '.join(missing)}")
+    return values
+
+
+def check_levels(log):
+    """An operating point off the working one raises no error of its own, so its main levels are checked."""
+    values = printed_values(log, LEVELS)
     if abs(values["v(pad)"] - values["v(xchannel.vinr)"]) > 0.05:
         raise MeasurementError("the CSA input is not at its replica level")
     if not 0.05 < values["v(pad)"] - values["v(xchannel.out)"] < 0.3:

@@ -10,8 +10,8 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 
-from benchlib import (MeasurementError, check_levels, command_main, copies, level_prints, run_ngspice,  # noqa: E402
-                      schematic_device, schematic_netlist, signoff_paths, subcircuit)
+from benchlib import (MeasurementError, check_levels, command_main, copies, level_prints,  # noqa: E402
+                      printed_values, run_ngspice, schematic_device, schematic_netlist, signoff_paths, subcircuit)
 from model import enc, physics, scurve, search  # noqa: E402
 
 STRIP_CAPACITANCE = 1.5e-12
@@ -55,21 +55,6 @@ def schematic_line(root, cell, name):
         if fields[0].lower() == name.lower():
             return fields
     raise MeasurementError(f"no instance {name} in {cell}")
-
-
-def read_values(log, names):
-    values = {}
-    for line in log.splitlines():
-        match = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
-        if match and match.group(1) in names:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise MeasurementError(f"unreadable value: {line.strip()}")
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasurementError(f"not printed: {', '.join(missing)}")
-    return values
 
 
 def read_columns(path, columns):
@@ -132,7 +117,7 @@ def run_channel(root, header, netlist, work):
     log = run_ngspice(work, "model_channel", channel_deck(root, header, netlist, names), root)
     levels = check_levels(log)
     sweep = [f"{quantity}{code}" for code in PEAKING_CODES for quantity in ("gain_code", "peaking_code", "noise_code")]
-    values = read_values(log, names + sweep + ["v(xchannel.vgf)", "v(xchannel.inp)", "v(xchannel.inn)", "v(vdd)",
+    values = printed_values(log, names + sweep + ["v(xchannel.vgf)", "v(xchannel.inp)", "v(xchannel.inn)", "v(vdd)",
                                                "noise_total", "peaking_code_gain", "peaking_code"])
     values.update(levels)
 
@@ -237,7 +222,7 @@ def run_blocks(root, header, netlist, work, channel):
     input_model = schematic_device(root, *INPUT_DEVICE)[5].lower()
     capacitors = [f"cap_{name.lower()}" for _, name in INPUT_CAPACITORS]
     names = [f"@m.xinput.m{input_model}[{quantity}]" for quantity in ("gm", "cgg", "id")]
-    values = read_values(log, names + ["i(vsense_f)", "feedback_conductance", "pad_capacitance"] + capacitors)
+    values = printed_values(log, names + ["i(vsense_f)", "feedback_conductance", "pad_capacitance"] + capacitors)
 
     frequency, (gate_noise,) = read_columns(os.path.join(work, "input_noise.txt"), 1)
     check, (feedback_noise,) = read_columns(os.path.join(work, "feedback_noise.txt"), 1)
@@ -309,10 +294,10 @@ def run_offsets(root, header, netlist, work, common_mode, supply):
         sample = sample_header(header, work, seed)
         log = run_ngspice(work, f"model_baseline_{seed}", baseline_deck(root, sample, netlist), root)
         check_levels(log)
-        baselines.append(read_values(log, ["baseline"])["baseline"])
+        baselines.append(printed_values(log, ["baseline"])["baseline"])
         log = run_ngspice(work, f"model_discriminator_{seed}",
                           discriminator_deck(sample, netlist, common_mode, supply), root)
-        discriminators.append(read_values(log, ["discriminator"])["discriminator"])
+        discriminators.append(printed_values(log, ["discriminator"])["discriminator"])
     return np.array(baselines), np.array(discriminators)
 
 

@@ -3,13 +3,12 @@
 
 import math
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 
 import stability  # noqa: E402
-from benchlib import (LEVELS, MeasurementError, check_levels, command_main, run_ngspice,  # noqa: E402
+from benchlib import (LEVELS, MeasurementError, check_levels, command_main, printed_values, run_ngspice,  # noqa: E402
                       schematic_device, signoff_paths)
 
 # below this the strip leakage counts as zero when the printed source is compared with the request
@@ -41,15 +40,7 @@ def simulated_leakage(log):
 
 
 def printed_levels(log):
-    levels = {}
-    for line in log.splitlines():
-        match = re.match(r"\s*(v\([\w.]+\))\s*=\s*(\S+)", line)
-        if match and match.group(1) in LEVELS:
-            try:
-                levels[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise MeasurementError(f"unreadable level: {line.strip()}")
-    return levels
+    return printed_values(log, LEVELS, required=False)
 
 
 def check_leakage(log, requested):

@@ -58,5 +58,25 @@ class Copies(unittest.TestCase):
         self.assertEqual(benchlib.kit_model(REFERENCE), "sky130_fd_pr__pfet_01v8")
 
 
+class PrintedValues(unittest.TestCase):
+
+    LOG = "v(pad) = 7.98e-01\nnoise_total = 4.03e-04\nv(pad)-v(out) = 0.15\n"
+
+    def test_values_read_by_name(self):
+        values = benchlib.printed_values(self.LOG, ["noise_total", "v(pad)"])
+        self.assertEqual(values, {"noise_total": 4.03e-4, "v(pad)": 0.798})
+
+    def test_missing_name_fails(self):
+        with self.assertRaises(benchlib.MeasurementError):
+            benchlib.printed_values(self.LOG, ["v(pad)", "peaking_code"])
+
+    def test_missing_name_allowed_when_not_required(self):
+        self.assertEqual(benchlib.printed_values(self.LOG, ["peaking_code"], required=False), {})
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(benchlib.MeasurementError):
+            benchlib.printed_values("noise_total = nan(x)\n", ["noise_total"])
+
+
 if __name__ == "__main__":
     unittest.main()
