@@ -1,4 +1,4 @@
-CELLS := input_pad csa shaper trim_dac discriminator
+CELLS := input_pad csa shaper trim_dac discriminator pulse_stretcher
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/logic/trim_search_cosim.so
 CONFIG := signoff/channel.toml

@@ -12,7 +12,7 @@ class MeasurementError(Exception):
 
 # instance name of each cell inside the channel subcircuit
 CHANNEL_INSTANCES = {"input_pad": "xpad", "csa": "xcsa", "shaper": "xshaper",
-                     "trim_dac": "xdac", "discriminator": "xdisc"}
+                     "trim_dac": "xdac", "discriminator": "xdisc", "pulse_stretcher": "xstretch"}
 
 
 def join_continuations(text):

@@ -9,6 +9,7 @@
 .include build/netlist/shaper.spice
 .include build/netlist/trim_dac.spice
 .include build/netlist/discriminator.spice
+.include build/netlist/pulse_stretcher.spice
 
 
 
@@ -27,6 +28,9 @@ cib_disc ib_disc 0 1p
 iib_dac ib_dac 0 10u
 rib_dac ib_dac 0 100meg
 cib_dac ib_dac 0 1p
+iib_stretch ib_stretch 0 10u
+rib_stretch ib_stretch 0 100meg
+cib_stretch ib_stretch 0 1p
 
 * baseline reference behind 100 ohm
 vvbl vbl_source 0 1.0
@@ -44,5 +48,6 @@ cshot shot 0 1
 vcal cal_source 0 0
 rcal cal_source cal 1k
 
-xchannel pad cal vbl vthr tp0 tp1 rst d0 d1 d2 d3 d4 d5 half hit
-+ ib_csa ib_shaper ib_disc ib_dac vdd 0 channel
+xchannel pad cal vbl vthr tp0 tp1 rst d0 d1 d2 d3 d4 d5 half
++ counting gate_enable blr_enable delay0 delay1 hit
++ ib_csa ib_shaper ib_disc ib_dac ib_stretch vdd 0 channel

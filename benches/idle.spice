@@ -1,5 +1,6 @@
 * the channel idle at peaking code 2 and trim code 32; the deck sets ileak
 .include benches/fixture.spice
+.include benches/modes.spice
 vvthr vthr_source 0 1.0
 rvthr vthr_source vthr 100
 vtp1 tp1_source 0 {vdd}

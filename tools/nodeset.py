@@ -21,7 +21,7 @@ import sys
 import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ("input_pad", "csa", "shaper", "trim_dac", "discriminator")
+CELLS = ("input_pad", "csa", "shaper", "trim_dac", "discriminator", "pulse_stretcher")
 LIBRARY = "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
 
 # one corner per process: the kit's threshold shift of nfet_01v8_lvt tells the processes apart
@@ -46,6 +46,8 @@ def stimuli(code):
     idle = re.sub(r"(?m)^\.param nodeset_code.*$", "", idle)
     fixture = open(os.path.join(ROOT, "benches", "fixture.spice")).read()
     fixture = re.sub(r"(?m)^\.include .*$", "", fixture)
+    modes = open(os.path.join(ROOT, "benches", "modes.spice")).read()
+    idle = re.sub(r"(?m)^\.include benches/modes\.spice$", lambda _: modes, idle)
     return re.sub(r"(?m)^\.include benches/fixture\.spice$", lambda _: fixture, idle)
 
 
