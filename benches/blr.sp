@@ -1,6 +1,7 @@
 modes, time over threshold of a 10 keV hit with and without the restore, and a baseline pushed under the threshold
 .param ileak=1n
 .include benches/fixture.spice
+.param gate_on = 1
 .include benches/modes.spice
 
 * threshold 90 mV below the baseline, trim code 32, reset low, peaking code chosen below

@@ -1,5 +1,8 @@
 * the channel idle at peaking code 2 and trim code 32; the deck sets ileak
 .include benches/fixture.spice
+* The threshold sits at the baseline here, so hit and the stretcher's latches have no set state
+* at the operating point; the gate stays off, so that no gate parks the holder there.
+.param gate_on = 0
 .include benches/modes.spice
 vvthr vthr_source 0 1.0
 rvthr vthr_source vthr 100

@@ -1,6 +1,7 @@
 pulse shape and idle power, 2200 electrons
 .param ileak=1n
 .include benches/fixture.spice
+.param gate_on = 1
 .include benches/modes.spice
 
 * threshold 90 mV below the baseline as in operation, trim code 32, reset low,

@@ -13,7 +13,8 @@ import math
 import os
 
 from benchlib import (CHANNEL_INSTANCES, MeasurementError, check_levels, command_main, copies, idle_deck,
-                      join_continuations, level_prints, run_ngspice, schematic_device, signoff_paths)
+                      join_continuations, level_prints, printed_values, run_ngspice, schematic_device,
+                      signoff_paths)
 
 # loop, cell, instance, index of the opened terminal on the instance line
 LOOPS = [
@@ -23,6 +24,13 @@ LOOPS = [
     ("stage2", "shaper", "XM21", 2),
     ("holder", "shaper", "XMH2", 2),
     ("converter", "trim_dac", "XMinminus", 2),
+]
+
+# the shaper's stages again while a restore holds them at the baseline: stage 1 keeps one
+# unit of Cs, stage 2 follows vbl
+RESTORE_LOOPS = [
+    ("stage1_restore", "shaper", "XM12", 2),
+    ("stage2_restore", "shaper", "XM21", 2),
 ]
 
 # loops whose gain at the shaper's 225 kHz peak is printed
@@ -166,9 +174,10 @@ def worst(margins):
     return min(margins.items(), key=lambda item: item[1])
 
 
-def control_block(loads):
-    lines = ["set wr_singlescale", "op", level_prints()]
-    for name, cell, _, _ in LOOPS:
+def control_block(loads, loops, checks=True):
+    lines = ["set wr_singlescale", "op"] + ([level_prints(), f"print v(xchannel.{CHANNEL_INSTANCES['shaper']}.vc)"]
+                                           if checks else [])
+    for name, cell, _, _ in loops:
         path = f"xchannel.{CHANNEL_INSTANCES[cell]}"
         source = f"v.{path}.vprobe_{name}"
         current = f"i.{path}.iprobe_{name}"
@@ -185,22 +194,49 @@ def control_block(loads):
     return "\n".join(lines) + "\n"
 
 
-def build_deck(root, header, netlist):
+def build_deck(root, header, netlist, loops=LOOPS, checks=True):
     loads = {}
-    for name, cell, instance, terminal in LOOPS:
+    for name, cell, instance, terminal in loops:
         reference = schematic_device(root, cell, instance)
         netlist, loads[name] = insert_probe(netlist, cell, reference, terminal, name)
-    return idle_deck("stability, every loop opened by a probe", header, netlist, control_block(loads), root)
+    return idle_deck("stability, every loop opened by a probe", header, netlist,
+                     control_block(loads, loops, checks), root)
 
 
-def main():
-    root = os.getcwd()
-    header, cells, work = signoff_paths()
-    with open(cells) as handle:
-        deck = build_deck(root, header, handle.read())
-    check_levels(run_ngspice(work, "stability", deck, root))
+def restore_state(netlist, holder_level):
+    """The cell netlist with the stretcher's restore and gate held high and the holder's
+    integrator output held at its idle level, as it holds it through a gate."""
+    lines = join_continuations(netlist)
+    out, inside, found = [], None, set()
+    for line in lines:
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".subckt" and len(fields) > 1:
+            inside = fields[1].lower()
+            out.append(line)
+            if inside == "pulse_stretcher":
+                ports = [field.lower() for field in fields[2:]]
+                if not {"gate", "blr", "ib", "vdd"} <= set(ports):
+                    raise MeasurementError("pulse_stretcher lacks a port of the restore state")
+                out += ["rstate_gate gate vdd 1k", "rstate_blr blr vdd 1k", "rstate_ib ib vdd 100k"]
+                found.add(inside)
+            elif inside == "shaper":
+                out.append(f"vstate_hold vc vss dc {holder_level}")
+                found.add(inside)
+            continue
+        if keyword == ".ends":
+            inside = None
+        if inside == "pulse_stretcher":
+            continue
+        out.append(line)
+    if found != {"pulse_stretcher", "shaper"}:
+        raise MeasurementError("the netlist lacks the stretcher or the shaper")
+    return "\n".join(out) + "\n"
+
+
+def margins_of(work, loops):
     margins = {}
-    for name, _, _, _ in LOOPS:
+    for name, _, _, _ in loops:
         frequencies, v_load = read_sweep(os.path.join(work, f"{name}_voltage.txt"))
         check, i_load = read_sweep(os.path.join(work, f"{name}_current.txt"))
         if check != frequencies:
@@ -213,6 +249,23 @@ def main():
         print(f"gain_1hz_{name}_db = {20 * math.log10(abs(gains[0])):.1f}")
         if name in STAGE_LOOPS:
             print(f"loop_gain_{name}_225khz = {gain_at(frequencies, gains, 225e3):.1f}")
+    return margins
+
+
+def main():
+    root = os.getcwd()
+    header, cells, work = signoff_paths()
+    with open(cells) as handle:
+        netlist = handle.read()
+    log = run_ngspice(work, "stability", build_deck(root, header, netlist), root)
+    check_levels(log)
+    holder = f"v(xchannel.{CHANNEL_INSTANCES['shaper']}.vc)"
+    holder_level = printed_values(log, [holder])[holder]
+    margins = margins_of(work, LOOPS)
+
+    deck = build_deck(root, header, restore_state(netlist, holder_level), RESTORE_LOOPS, checks=False)
+    run_ngspice(work, "stability_restore", deck, root)
+    margins.update(margins_of(work, RESTORE_LOOPS))
     name, margin = worst(margins)
     print(f"# smallest margin: {name}")
     print(f"phase_margin_deg = {margin:.2f}")

@@ -237,279 +237,303 @@ C {lab_pin.sym} 1240 1540 0 0 {name=l142 lab=hitn}
 C {lab_pin.sym} 1280 1570 0 1 {name=l143 lab=hitb}
 C {lab_pin.sym} 1280 1540 0 1 {name=l144 lab=vdd}
 T {twice the nmos width} 1320 1580 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1540 0 0 {name=MA1n0 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 1510 0 1 {name=l145 lab=armx}
-C {lab_pin.sym} 1660 1540 0 0 {name=l146 lab=quiet}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1540 0 0 {name=MA0n0 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1510 0 1 {name=l145 lab=gq}
+C {lab_pin.sym} 1660 1540 0 0 {name=l146 lab=gn}
 C {lab_pin.sym} 1700 1570 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 1700 1540 0 1 {name=l148 lab=vss}
 T {minimum nor} 1740 1580 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MA1n1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1730 0 1 {name=l149 lab=armx}
-C {lab_pin.sym} -20 1760 0 0 {name=l150 lab=armed}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MA0n1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 1 {name=l149 lab=gq}
+C {lab_pin.sym} -20 1760 0 0 {name=l150 lab=quiet}
 C {lab_pin.sym} 20 1790 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 20 1760 0 1 {name=l152 lab=vss}
 T {parallel pull-down} 60 1800 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1760 0 0 {name=MA1p0 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1760 0 0 {name=MA0p0 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1730 0 1 {name=l153 lab=vdd}
-C {lab_pin.sym} 400 1760 0 0 {name=l154 lab=quiet}
-C {lab_pin.sym} 440 1790 0 1 {name=l155 lab=A1s0}
+C {lab_pin.sym} 400 1760 0 0 {name=l154 lab=gn}
+C {lab_pin.sym} 440 1790 0 1 {name=l155 lab=A0s0}
 C {lab_pin.sym} 440 1760 0 1 {name=l156 lab=vdd}
 T {series pull-up, wider by the stack} 480 1800 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1760 0 0 {name=MA1p1 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 1730 0 1 {name=l157 lab=A1s0}
-C {lab_pin.sym} 820 1760 0 0 {name=l158 lab=armed}
-C {lab_pin.sym} 860 1790 0 1 {name=l159 lab=armx}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1760 0 0 {name=MA0p1 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1730 0 1 {name=l157 lab=A0s0}
+C {lab_pin.sym} 820 1760 0 0 {name=l158 lab=quiet}
+C {lab_pin.sym} 860 1790 0 1 {name=l159 lab=gq}
 C {lab_pin.sym} 860 1760 0 1 {name=l160 lab=vdd}
 T {series pull-up, wider by the stack} 900 1800 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1760 0 0 {name=MA2n0 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1730 0 1 {name=l161 lab=armed}
-C {lab_pin.sym} 1240 1760 0 0 {name=l162 lab=g}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1760 0 0 {name=MA1n0 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1730 0 1 {name=l161 lab=armx}
+C {lab_pin.sym} 1240 1760 0 0 {name=l162 lab=quiet}
 C {lab_pin.sym} 1280 1790 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 1280 1760 0 1 {name=l164 lab=vss}
 T {minimum nor} 1320 1800 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1760 0 0 {name=MA2n1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 1730 0 1 {name=l165 lab=armed}
-C {lab_pin.sym} 1660 1760 0 0 {name=l166 lab=armx}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1760 0 0 {name=MA1n1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1730 0 1 {name=l165 lab=armx}
+C {lab_pin.sym} 1660 1760 0 0 {name=l166 lab=armed}
 C {lab_pin.sym} 1700 1790 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 1700 1760 0 1 {name=l168 lab=vss}
 T {parallel pull-down} 1740 1800 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1980 0 0 {name=MA2p0 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1980 0 0 {name=MA1p0 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1950 0 1 {name=l169 lab=vdd}
-C {lab_pin.sym} -20 1980 0 0 {name=l170 lab=g}
-C {lab_pin.sym} 20 2010 0 1 {name=l171 lab=A2s0}
+C {lab_pin.sym} -20 1980 0 0 {name=l170 lab=quiet}
+C {lab_pin.sym} 20 2010 0 1 {name=l171 lab=A1s0}
 C {lab_pin.sym} 20 1980 0 1 {name=l172 lab=vdd}
 T {series pull-up, wider by the stack} 60 2020 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1980 0 0 {name=MA2p1 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1950 0 1 {name=l173 lab=A2s0}
-C {lab_pin.sym} 400 1980 0 0 {name=l174 lab=armx}
-C {lab_pin.sym} 440 2010 0 1 {name=l175 lab=armed}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1980 0 0 {name=MA1p1 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1950 0 1 {name=l173 lab=A1s0}
+C {lab_pin.sym} 400 1980 0 0 {name=l174 lab=armed}
+C {lab_pin.sym} 440 2010 0 1 {name=l175 lab=armx}
 C {lab_pin.sym} 440 1980 0 1 {name=l176 lab=vdd}
 T {series pull-up, wider by the stack} 480 2020 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1980 0 0 {name=MA3n W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 1950 0 1 {name=l177 lab=armedn}
-C {lab_pin.sym} 820 1980 0 0 {name=l178 lab=armed}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1980 0 0 {name=MA2n0 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1950 0 1 {name=l177 lab=armed}
+C {lab_pin.sym} 820 1980 0 0 {name=l178 lab=gq}
 C {lab_pin.sym} 860 2010 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} 860 1980 0 1 {name=l180 lab=vss}
-T {minimum inverter} 900 2020 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1980 0 0 {name=MA3p W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1950 0 1 {name=l181 lab=vdd}
-C {lab_pin.sym} 1240 1980 0 0 {name=l182 lab=armed}
-C {lab_pin.sym} 1280 2010 0 1 {name=l183 lab=armedn}
-C {lab_pin.sym} 1280 1980 0 1 {name=l184 lab=vdd}
-T {twice the nmos width} 1320 2020 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1980 0 0 {name=MG1n0 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 1950 0 1 {name=l185 lab=gset}
-C {lab_pin.sym} 1660 1980 0 0 {name=l186 lab=hitn}
-C {lab_pin.sym} 1700 2010 0 1 {name=l187 lab=vss}
-C {lab_pin.sym} 1700 1980 0 1 {name=l188 lab=vss}
-T {minimum nor} 1740 2020 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MG1n1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2170 0 1 {name=l189 lab=gset}
-C {lab_pin.sym} -20 2200 0 0 {name=l190 lab=armedn}
-C {lab_pin.sym} 20 2230 0 1 {name=l191 lab=vss}
-C {lab_pin.sym} 20 2200 0 1 {name=l192 lab=vss}
-T {parallel pull-down} 60 2240 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 2200 0 0 {name=MG1p0 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 2170 0 1 {name=l193 lab=vdd}
-C {lab_pin.sym} 400 2200 0 0 {name=l194 lab=hitn}
-C {lab_pin.sym} 440 2230 0 1 {name=l195 lab=G1s0}
-C {lab_pin.sym} 440 2200 0 1 {name=l196 lab=vdd}
-T {series pull-up, wider by the stack} 480 2240 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 2200 0 0 {name=MG1p1 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 2170 0 1 {name=l197 lab=G1s0}
-C {lab_pin.sym} 820 2200 0 0 {name=l198 lab=armedn}
-C {lab_pin.sym} 860 2230 0 1 {name=l199 lab=gset}
+T {minimum nor} 900 2020 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1980 0 0 {name=MA2n1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1950 0 1 {name=l181 lab=armed}
+C {lab_pin.sym} 1240 1980 0 0 {name=l182 lab=armx}
+C {lab_pin.sym} 1280 2010 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 1280 1980 0 1 {name=l184 lab=vss}
+T {parallel pull-down} 1320 2020 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 1980 0 0 {name=MA2p0 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1950 0 1 {name=l185 lab=vdd}
+C {lab_pin.sym} 1660 1980 0 0 {name=l186 lab=gq}
+C {lab_pin.sym} 1700 2010 0 1 {name=l187 lab=A2s0}
+C {lab_pin.sym} 1700 1980 0 1 {name=l188 lab=vdd}
+T {series pull-up, wider by the stack} 1740 2020 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MA2p1 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l189 lab=A2s0}
+C {lab_pin.sym} -20 2200 0 0 {name=l190 lab=armx}
+C {lab_pin.sym} 20 2230 0 1 {name=l191 lab=armed}
+C {lab_pin.sym} 20 2200 0 1 {name=l192 lab=vdd}
+T {series pull-up, wider by the stack} 60 2240 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2200 0 0 {name=MA3n W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2170 0 1 {name=l193 lab=armedn}
+C {lab_pin.sym} 400 2200 0 0 {name=l194 lab=armed}
+C {lab_pin.sym} 440 2230 0 1 {name=l195 lab=vss}
+C {lab_pin.sym} 440 2200 0 1 {name=l196 lab=vss}
+T {minimum inverter} 480 2240 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2200 0 0 {name=MA3p W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2170 0 1 {name=l197 lab=vdd}
+C {lab_pin.sym} 820 2200 0 0 {name=l198 lab=armed}
+C {lab_pin.sym} 860 2230 0 1 {name=l199 lab=armedn}
 C {lab_pin.sym} 860 2200 0 1 {name=l200 lab=vdd}
-T {series pull-up, wider by the stack} 900 2240 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2200 0 0 {name=MG2n0 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 2170 0 1 {name=l201 lab=gx}
-C {lab_pin.sym} 1240 2200 0 0 {name=l202 lab=gset}
+T {twice the nmos width} 900 2240 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2200 0 0 {name=MG1n0 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 2170 0 1 {name=l201 lab=gset}
+C {lab_pin.sym} 1240 2200 0 0 {name=l202 lab=hitn}
 C {lab_pin.sym} 1280 2230 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 1280 2200 0 1 {name=l204 lab=vss}
 T {minimum nor} 1320 2240 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 2200 0 0 {name=MG2n1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 2170 0 1 {name=l205 lab=gx}
-C {lab_pin.sym} 1660 2200 0 0 {name=l206 lab=g}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2200 0 0 {name=MG1n1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 2170 0 1 {name=l205 lab=gset}
+C {lab_pin.sym} 1660 2200 0 0 {name=l206 lab=armedn}
 C {lab_pin.sym} 1700 2230 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 1700 2200 0 1 {name=l208 lab=vss}
 T {parallel pull-down} 1740 2240 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2420 0 0 {name=MG2p0 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2420 0 0 {name=MG1p0 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2390 0 1 {name=l209 lab=vdd}
-C {lab_pin.sym} -20 2420 0 0 {name=l210 lab=gset}
-C {lab_pin.sym} 20 2450 0 1 {name=l211 lab=G2s0}
+C {lab_pin.sym} -20 2420 0 0 {name=l210 lab=hitn}
+C {lab_pin.sym} 20 2450 0 1 {name=l211 lab=G1s0}
 C {lab_pin.sym} 20 2420 0 1 {name=l212 lab=vdd}
 T {series pull-up, wider by the stack} 60 2460 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 2420 0 0 {name=MG2p1 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 2390 0 1 {name=l213 lab=G2s0}
-C {lab_pin.sym} 400 2420 0 0 {name=l214 lab=g}
-C {lab_pin.sym} 440 2450 0 1 {name=l215 lab=gx}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2420 0 0 {name=MG1p1 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2390 0 1 {name=l213 lab=G1s0}
+C {lab_pin.sym} 400 2420 0 0 {name=l214 lab=armedn}
+C {lab_pin.sym} 440 2450 0 1 {name=l215 lab=gset}
 C {lab_pin.sym} 440 2420 0 1 {name=l216 lab=vdd}
 T {series pull-up, wider by the stack} 480 2460 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 2420 0 0 {name=MG3n0 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 2390 0 1 {name=l217 lab=g}
-C {lab_pin.sym} 820 2420 0 0 {name=l218 lab=quiet}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2420 0 0 {name=MG2n0 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2390 0 1 {name=l217 lab=gx}
+C {lab_pin.sym} 820 2420 0 0 {name=l218 lab=gset}
 C {lab_pin.sym} 860 2450 0 1 {name=l219 lab=vss}
 C {lab_pin.sym} 860 2420 0 1 {name=l220 lab=vss}
 T {minimum nor} 900 2460 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2420 0 0 {name=MG3n1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 2390 0 1 {name=l221 lab=g}
-C {lab_pin.sym} 1240 2420 0 0 {name=l222 lab=mdone}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2420 0 0 {name=MG2n1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 2390 0 1 {name=l221 lab=gx}
+C {lab_pin.sym} 1240 2420 0 0 {name=l222 lab=g}
 C {lab_pin.sym} 1280 2450 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 1280 2420 0 1 {name=l224 lab=vss}
 T {parallel pull-down} 1320 2460 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 2420 0 0 {name=MG3n2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 2390 0 1 {name=l225 lab=g}
-C {lab_pin.sym} 1660 2420 0 0 {name=l226 lab=gx}
-C {lab_pin.sym} 1700 2450 0 1 {name=l227 lab=vss}
-C {lab_pin.sym} 1700 2420 0 1 {name=l228 lab=vss}
-T {parallel pull-down} 1740 2460 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2640 0 0 {name=MG3p0 W=2.52 L=0.15 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0.1151 nrs=0.1151 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2610 0 1 {name=l229 lab=vdd}
-C {lab_pin.sym} -20 2640 0 0 {name=l230 lab=quiet}
-C {lab_pin.sym} 20 2670 0 1 {name=l231 lab=G3s0}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 2420 0 0 {name=MG2p0 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 2390 0 1 {name=l225 lab=vdd}
+C {lab_pin.sym} 1660 2420 0 0 {name=l226 lab=gset}
+C {lab_pin.sym} 1700 2450 0 1 {name=l227 lab=G2s0}
+C {lab_pin.sym} 1700 2420 0 1 {name=l228 lab=vdd}
+T {series pull-up, wider by the stack} 1740 2460 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2640 0 0 {name=MG2p1 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2610 0 1 {name=l229 lab=G2s0}
+C {lab_pin.sym} -20 2640 0 0 {name=l230 lab=g}
+C {lab_pin.sym} 20 2670 0 1 {name=l231 lab=gx}
 C {lab_pin.sym} 20 2640 0 1 {name=l232 lab=vdd}
 T {series pull-up, wider by the stack} 60 2680 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 2640 0 0 {name=MG3p1 W=2.52 L=0.15 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0.1151 nrs=0.1151 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 2610 0 1 {name=l233 lab=G3s0}
-C {lab_pin.sym} 400 2640 0 0 {name=l234 lab=mdone}
-C {lab_pin.sym} 440 2670 0 1 {name=l235 lab=G3s1}
-C {lab_pin.sym} 440 2640 0 1 {name=l236 lab=vdd}
-T {series pull-up, wider by the stack} 480 2680 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 2640 0 0 {name=MG3p2 W=2.52 L=0.15 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0.1151 nrs=0.1151 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 2610 0 1 {name=l237 lab=G3s1}
-C {lab_pin.sym} 820 2640 0 0 {name=l238 lab=gx}
-C {lab_pin.sym} 860 2670 0 1 {name=l239 lab=g}
-C {lab_pin.sym} 860 2640 0 1 {name=l240 lab=vdd}
-T {series pull-up, wider by the stack} 900 2680 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2640 0 0 {name=MG4n W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 2610 0 1 {name=l241 lab=gn}
-C {lab_pin.sym} 1240 2640 0 0 {name=l242 lab=g}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2640 0 0 {name=MG3n0 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2610 0 1 {name=l233 lab=g}
+C {lab_pin.sym} 400 2640 0 0 {name=l234 lab=quiet}
+C {lab_pin.sym} 440 2670 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} 440 2640 0 1 {name=l236 lab=vss}
+T {minimum nor} 480 2680 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2640 0 0 {name=MG3n1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2610 0 1 {name=l237 lab=g}
+C {lab_pin.sym} 820 2640 0 0 {name=l238 lab=mdone}
+C {lab_pin.sym} 860 2670 0 1 {name=l239 lab=vss}
+C {lab_pin.sym} 860 2640 0 1 {name=l240 lab=vss}
+T {parallel pull-down} 900 2680 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2640 0 0 {name=MG3n2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 2610 0 1 {name=l241 lab=g}
+C {lab_pin.sym} 1240 2640 0 0 {name=l242 lab=gx}
 C {lab_pin.sym} 1280 2670 0 1 {name=l243 lab=vss}
 C {lab_pin.sym} 1280 2640 0 1 {name=l244 lab=vss}
-T {minimum inverter} 1320 2680 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 2640 0 0 {name=MG4p W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {parallel pull-down} 1320 2680 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 2640 0 0 {name=MG3p0 W=2.52 L=0.15 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0.1151 nrs=0.1151 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 2610 0 1 {name=l245 lab=vdd}
-C {lab_pin.sym} 1660 2640 0 0 {name=l246 lab=g}
-C {lab_pin.sym} 1700 2670 0 1 {name=l247 lab=gn}
+C {lab_pin.sym} 1660 2640 0 0 {name=l246 lab=quiet}
+C {lab_pin.sym} 1700 2670 0 1 {name=l247 lab=G3s0}
 C {lab_pin.sym} 1700 2640 0 1 {name=l248 lab=vdd}
-T {twice the nmos width} 1740 2680 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2860 0 0 {name=MR1n0 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2830 0 1 {name=l249 lab=restore}
-C {lab_pin.sym} -20 2860 0 0 {name=l250 lab=dn}
-C {lab_pin.sym} 20 2890 0 1 {name=l251 lab=vss}
-C {lab_pin.sym} 20 2860 0 1 {name=l252 lab=vss}
-T {minimum nor} 60 2900 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 2860 0 0 {name=MR1n1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 2830 0 1 {name=l253 lab=restore}
-C {lab_pin.sym} 400 2860 0 0 {name=l254 lab=wdone}
-C {lab_pin.sym} 440 2890 0 1 {name=l255 lab=vss}
-C {lab_pin.sym} 440 2860 0 1 {name=l256 lab=vss}
-T {parallel pull-down} 480 2900 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 2860 0 0 {name=MR1p0 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 2830 0 1 {name=l257 lab=vdd}
-C {lab_pin.sym} 820 2860 0 0 {name=l258 lab=dn}
-C {lab_pin.sym} 860 2890 0 1 {name=l259 lab=R1s0}
-C {lab_pin.sym} 860 2860 0 1 {name=l260 lab=vdd}
-T {series pull-up, wider by the stack} 900 2900 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 2860 0 0 {name=MR1p1 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 2830 0 1 {name=l261 lab=R1s0}
-C {lab_pin.sym} 1240 2860 0 0 {name=l262 lab=wdone}
-C {lab_pin.sym} 1280 2890 0 1 {name=l263 lab=restore}
+T {series pull-up, wider by the stack} 1740 2680 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2860 0 0 {name=MG3p1 W=2.52 L=0.15 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0.1151 nrs=0.1151 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2830 0 1 {name=l249 lab=G3s0}
+C {lab_pin.sym} -20 2860 0 0 {name=l250 lab=mdone}
+C {lab_pin.sym} 20 2890 0 1 {name=l251 lab=G3s1}
+C {lab_pin.sym} 20 2860 0 1 {name=l252 lab=vdd}
+T {series pull-up, wider by the stack} 60 2900 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2860 0 0 {name=MG3p2 W=2.52 L=0.15 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0.1151 nrs=0.1151 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2830 0 1 {name=l253 lab=G3s1}
+C {lab_pin.sym} 400 2860 0 0 {name=l254 lab=gx}
+C {lab_pin.sym} 440 2890 0 1 {name=l255 lab=g}
+C {lab_pin.sym} 440 2860 0 1 {name=l256 lab=vdd}
+T {series pull-up, wider by the stack} 480 2900 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2860 0 0 {name=MG4n W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 2830 0 1 {name=l257 lab=gn}
+C {lab_pin.sym} 820 2860 0 0 {name=l258 lab=g}
+C {lab_pin.sym} 860 2890 0 1 {name=l259 lab=vss}
+C {lab_pin.sym} 860 2860 0 1 {name=l260 lab=vss}
+T {minimum inverter} 900 2900 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 2860 0 0 {name=MG4p W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 2830 0 1 {name=l261 lab=vdd}
+C {lab_pin.sym} 1240 2860 0 0 {name=l262 lab=g}
+C {lab_pin.sym} 1280 2890 0 1 {name=l263 lab=gn}
 C {lab_pin.sym} 1280 2860 0 1 {name=l264 lab=vdd}
-T {series pull-up, wider by the stack} 1320 2900 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 2860 0 0 {name=MR2p0 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 2830 0 1 {name=l265 lab=vdd}
-C {lab_pin.sym} 1660 2860 0 0 {name=l266 lab=restore}
-C {lab_pin.sym} 1700 2890 0 1 {name=l267 lab=blrn}
-C {lab_pin.sym} 1700 2860 0 1 {name=l268 lab=vdd}
-T {minimum nand} 1740 2900 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3080 0 0 {name=MR2p1 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3050 0 1 {name=l269 lab=vdd}
-C {lab_pin.sym} -20 3080 0 0 {name=l270 lab=counting}
-C {lab_pin.sym} 20 3110 0 1 {name=l271 lab=blrn}
-C {lab_pin.sym} 20 3080 0 1 {name=l272 lab=vdd}
-T {parallel pull-up} 60 3120 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 3080 0 0 {name=MR2p2 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {twice the nmos width} 1320 2900 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2860 0 0 {name=MR1n0 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 2830 0 1 {name=l265 lab=restore}
+C {lab_pin.sym} 1660 2860 0 0 {name=l266 lab=dn}
+C {lab_pin.sym} 1700 2890 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} 1700 2860 0 1 {name=l268 lab=vss}
+T {minimum nor} 1740 2900 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3080 0 0 {name=MR1n1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3050 0 1 {name=l269 lab=restore}
+C {lab_pin.sym} -20 3080 0 0 {name=l270 lab=wdone}
+C {lab_pin.sym} 20 3110 0 1 {name=l271 lab=vss}
+C {lab_pin.sym} 20 3080 0 1 {name=l272 lab=vss}
+T {parallel pull-down} 60 3120 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 3080 0 0 {name=MR1p0 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 3050 0 1 {name=l273 lab=vdd}
-C {lab_pin.sym} 400 3080 0 0 {name=l274 lab=blr_enable}
-C {lab_pin.sym} 440 3110 0 1 {name=l275 lab=blrn}
+C {lab_pin.sym} 400 3080 0 0 {name=l274 lab=dn}
+C {lab_pin.sym} 440 3110 0 1 {name=l275 lab=R1s0}
 C {lab_pin.sym} 440 3080 0 1 {name=l276 lab=vdd}
-T {parallel pull-up} 480 3120 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 3080 0 0 {name=MR2n0 W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 3050 0 1 {name=l277 lab=R2s0}
-C {lab_pin.sym} 820 3080 0 0 {name=l278 lab=restore}
-C {lab_pin.sym} 860 3110 0 1 {name=l279 lab=vss}
-C {lab_pin.sym} 860 3080 0 1 {name=l280 lab=vss}
-T {series pull-down, wider by the stack} 900 3120 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 3080 0 0 {name=MR2n1 W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 3050 0 1 {name=l281 lab=R2s1}
-C {lab_pin.sym} 1240 3080 0 0 {name=l282 lab=counting}
-C {lab_pin.sym} 1280 3110 0 1 {name=l283 lab=R2s0}
-C {lab_pin.sym} 1280 3080 0 1 {name=l284 lab=vss}
-T {series pull-down, wider by the stack} 1320 3120 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 3080 0 0 {name=MR2n2 W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 3050 0 1 {name=l285 lab=blrn}
-C {lab_pin.sym} 1660 3080 0 0 {name=l286 lab=blr_enable}
-C {lab_pin.sym} 1700 3110 0 1 {name=l287 lab=R2s1}
-C {lab_pin.sym} 1700 3080 0 1 {name=l288 lab=vss}
-T {series pull-down, wider by the stack} 1740 3120 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3300 0 0 {name=MR3n W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3270 0 1 {name=l289 lab=blr}
-C {lab_pin.sym} -20 3300 0 0 {name=l290 lab=blrn}
-C {lab_pin.sym} 20 3330 0 1 {name=l291 lab=vss}
-C {lab_pin.sym} 20 3300 0 1 {name=l292 lab=vss}
-T {minimum inverter} 60 3340 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 3300 0 0 {name=MR3p W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 3270 0 1 {name=l293 lab=vdd}
-C {lab_pin.sym} 400 3300 0 0 {name=l294 lab=blrn}
-C {lab_pin.sym} 440 3330 0 1 {name=l295 lab=blr}
-C {lab_pin.sym} 440 3300 0 1 {name=l296 lab=vdd}
-T {twice the nmos width} 480 3340 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 3300 0 0 {name=MO1p0 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 3270 0 1 {name=l297 lab=vdd}
-C {lab_pin.sym} 820 3300 0 0 {name=l298 lab=g}
-C {lab_pin.sym} 860 3330 0 1 {name=l299 lab=gaten}
-C {lab_pin.sym} 860 3300 0 1 {name=l300 lab=vdd}
-T {minimum nand} 900 3340 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 3300 0 0 {name=MO1p1 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 3270 0 1 {name=l301 lab=vdd}
-C {lab_pin.sym} 1240 3300 0 0 {name=l302 lab=counting}
-C {lab_pin.sym} 1280 3330 0 1 {name=l303 lab=gaten}
-C {lab_pin.sym} 1280 3300 0 1 {name=l304 lab=vdd}
-T {parallel pull-up} 1320 3340 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 3300 0 0 {name=MO1p2 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 3270 0 1 {name=l305 lab=vdd}
-C {lab_pin.sym} 1660 3300 0 0 {name=l306 lab=gate_enable}
-C {lab_pin.sym} 1700 3330 0 1 {name=l307 lab=gaten}
-C {lab_pin.sym} 1700 3300 0 1 {name=l308 lab=vdd}
-T {parallel pull-up} 1740 3340 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3520 0 0 {name=MO1n0 W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3490 0 1 {name=l309 lab=O1s0}
-C {lab_pin.sym} -20 3520 0 0 {name=l310 lab=g}
-C {lab_pin.sym} 20 3550 0 1 {name=l311 lab=vss}
-C {lab_pin.sym} 20 3520 0 1 {name=l312 lab=vss}
-T {series pull-down, wider by the stack} 60 3560 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 3520 0 0 {name=MO1n1 W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 3490 0 1 {name=l313 lab=O1s1}
-C {lab_pin.sym} 400 3520 0 0 {name=l314 lab=counting}
-C {lab_pin.sym} 440 3550 0 1 {name=l315 lab=O1s0}
-C {lab_pin.sym} 440 3520 0 1 {name=l316 lab=vss}
-T {series pull-down, wider by the stack} 480 3560 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 3520 0 0 {name=MO1n2 W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 3490 0 1 {name=l317 lab=gaten}
-C {lab_pin.sym} 820 3520 0 0 {name=l318 lab=gate_enable}
-C {lab_pin.sym} 860 3550 0 1 {name=l319 lab=O1s1}
-C {lab_pin.sym} 860 3520 0 1 {name=l320 lab=vss}
-T {series pull-down, wider by the stack} 900 3560 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 3520 0 0 {name=MO2n W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 3490 0 1 {name=l321 lab=gate}
-C {lab_pin.sym} 1240 3520 0 0 {name=l322 lab=gaten}
-C {lab_pin.sym} 1280 3550 0 1 {name=l323 lab=vss}
-C {lab_pin.sym} 1280 3520 0 1 {name=l324 lab=vss}
-T {minimum inverter} 1320 3560 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 3520 0 0 {name=MO2p W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 3490 0 1 {name=l325 lab=vdd}
-C {lab_pin.sym} 1660 3520 0 0 {name=l326 lab=gaten}
-C {lab_pin.sym} 1700 3550 0 1 {name=l327 lab=gate}
-C {lab_pin.sym} 1700 3520 0 1 {name=l328 lab=vdd}
-T {twice the nmos width} 1740 3560 0 0 0.18 0.18 {}
+T {series pull-up, wider by the stack} 480 3120 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 3080 0 0 {name=MR1p1 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 3050 0 1 {name=l277 lab=R1s0}
+C {lab_pin.sym} 820 3080 0 0 {name=l278 lab=wdone}
+C {lab_pin.sym} 860 3110 0 1 {name=l279 lab=restore}
+C {lab_pin.sym} 860 3080 0 1 {name=l280 lab=vdd}
+T {series pull-up, wider by the stack} 900 3120 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 3080 0 0 {name=MR2p0 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 3050 0 1 {name=l281 lab=vdd}
+C {lab_pin.sym} 1240 3080 0 0 {name=l282 lab=restore}
+C {lab_pin.sym} 1280 3110 0 1 {name=l283 lab=blrn}
+C {lab_pin.sym} 1280 3080 0 1 {name=l284 lab=vdd}
+T {minimum nand} 1320 3120 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 3080 0 0 {name=MR2p1 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 3050 0 1 {name=l285 lab=vdd}
+C {lab_pin.sym} 1660 3080 0 0 {name=l286 lab=counting}
+C {lab_pin.sym} 1700 3110 0 1 {name=l287 lab=blrn}
+C {lab_pin.sym} 1700 3080 0 1 {name=l288 lab=vdd}
+T {parallel pull-up} 1740 3120 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3300 0 0 {name=MR2p2 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3270 0 1 {name=l289 lab=vdd}
+C {lab_pin.sym} -20 3300 0 0 {name=l290 lab=blr_enable}
+C {lab_pin.sym} 20 3330 0 1 {name=l291 lab=blrn}
+C {lab_pin.sym} 20 3300 0 1 {name=l292 lab=vdd}
+T {parallel pull-up} 60 3340 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 3300 0 0 {name=MR2n0 W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 3270 0 1 {name=l293 lab=R2s0}
+C {lab_pin.sym} 400 3300 0 0 {name=l294 lab=restore}
+C {lab_pin.sym} 440 3330 0 1 {name=l295 lab=vss}
+C {lab_pin.sym} 440 3300 0 1 {name=l296 lab=vss}
+T {series pull-down, wider by the stack} 480 3340 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 3300 0 0 {name=MR2n1 W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 3270 0 1 {name=l297 lab=R2s1}
+C {lab_pin.sym} 820 3300 0 0 {name=l298 lab=counting}
+C {lab_pin.sym} 860 3330 0 1 {name=l299 lab=R2s0}
+C {lab_pin.sym} 860 3300 0 1 {name=l300 lab=vss}
+T {series pull-down, wider by the stack} 900 3340 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 3300 0 0 {name=MR2n2 W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 3270 0 1 {name=l301 lab=blrn}
+C {lab_pin.sym} 1240 3300 0 0 {name=l302 lab=blr_enable}
+C {lab_pin.sym} 1280 3330 0 1 {name=l303 lab=R2s1}
+C {lab_pin.sym} 1280 3300 0 1 {name=l304 lab=vss}
+T {series pull-down, wider by the stack} 1320 3340 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 3300 0 0 {name=MR3n W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 3270 0 1 {name=l305 lab=blr}
+C {lab_pin.sym} 1660 3300 0 0 {name=l306 lab=blrn}
+C {lab_pin.sym} 1700 3330 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} 1700 3300 0 1 {name=l308 lab=vss}
+T {minimum inverter} 1740 3340 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3520 0 0 {name=MR3p W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3490 0 1 {name=l309 lab=vdd}
+C {lab_pin.sym} -20 3520 0 0 {name=l310 lab=blrn}
+C {lab_pin.sym} 20 3550 0 1 {name=l311 lab=blr}
+C {lab_pin.sym} 20 3520 0 1 {name=l312 lab=vdd}
+T {twice the nmos width} 60 3560 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 3520 0 0 {name=MO1p0 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 3490 0 1 {name=l313 lab=vdd}
+C {lab_pin.sym} 400 3520 0 0 {name=l314 lab=g}
+C {lab_pin.sym} 440 3550 0 1 {name=l315 lab=gaten}
+C {lab_pin.sym} 440 3520 0 1 {name=l316 lab=vdd}
+T {minimum nand} 480 3560 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 3520 0 0 {name=MO1p1 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 3490 0 1 {name=l317 lab=vdd}
+C {lab_pin.sym} 820 3520 0 0 {name=l318 lab=counting}
+C {lab_pin.sym} 860 3550 0 1 {name=l319 lab=gaten}
+C {lab_pin.sym} 860 3520 0 1 {name=l320 lab=vdd}
+T {parallel pull-up} 900 3560 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 3520 0 0 {name=MO1p2 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 3490 0 1 {name=l321 lab=vdd}
+C {lab_pin.sym} 1240 3520 0 0 {name=l322 lab=gate_enable}
+C {lab_pin.sym} 1280 3550 0 1 {name=l323 lab=gaten}
+C {lab_pin.sym} 1280 3520 0 1 {name=l324 lab=vdd}
+T {parallel pull-up} 1320 3560 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 3520 0 0 {name=MO1n0 W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 3490 0 1 {name=l325 lab=O1s0}
+C {lab_pin.sym} 1660 3520 0 0 {name=l326 lab=g}
+C {lab_pin.sym} 1700 3550 0 1 {name=l327 lab=vss}
+C {lab_pin.sym} 1700 3520 0 1 {name=l328 lab=vss}
+T {series pull-down, wider by the stack} 1740 3560 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3740 0 0 {name=MO1n1 W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3710 0 1 {name=l329 lab=O1s1}
+C {lab_pin.sym} -20 3740 0 0 {name=l330 lab=counting}
+C {lab_pin.sym} 20 3770 0 1 {name=l331 lab=O1s0}
+C {lab_pin.sym} 20 3740 0 1 {name=l332 lab=vss}
+T {series pull-down, wider by the stack} 60 3780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 3740 0 0 {name=MO1n2 W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 3710 0 1 {name=l333 lab=gaten}
+C {lab_pin.sym} 400 3740 0 0 {name=l334 lab=gate_enable}
+C {lab_pin.sym} 440 3770 0 1 {name=l335 lab=O1s1}
+C {lab_pin.sym} 440 3740 0 1 {name=l336 lab=vss}
+T {series pull-down, wider by the stack} 480 3780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 3740 0 0 {name=MO2n W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 3710 0 1 {name=l337 lab=gate}
+C {lab_pin.sym} 820 3740 0 0 {name=l338 lab=gaten}
+C {lab_pin.sym} 860 3770 0 1 {name=l339 lab=vss}
+C {lab_pin.sym} 860 3740 0 1 {name=l340 lab=vss}
+T {minimum inverter} 900 3780 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 3740 0 0 {name=MO2p W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 3710 0 1 {name=l341 lab=vdd}
+C {lab_pin.sym} 1240 3740 0 0 {name=l342 lab=gaten}
+C {lab_pin.sym} 1280 3770 0 1 {name=l343 lab=gate}
+C {lab_pin.sym} 1280 3740 0 1 {name=l344 lab=vdd}
+T {twice the nmos width} 1320 3780 0 0 0.18 0.18 {}

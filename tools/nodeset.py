@@ -58,7 +58,9 @@ def guesses(text):
         match = re.match(r"\s*(\S+) = (\S+)$", line)
         # nets of the channel and of its cells only: nodes inside a device have other names
         # in an extracted cell, and a guess for a missing hierarchical node stops ngspice
-        if match and "#" not in match[1] and (re.fullmatch(r"xchannel\.(\w+\.)?\w+", match[1]) or match[1] == "pad"):
+        # the stretcher's logic nodes settle on their own and are left out
+        if match and "#" not in match[1] and not match[1].startswith("xchannel.xstretch.") \
+                and (re.fullmatch(r"xchannel\.(\w+\.)?\w+", match[1]) or match[1] == "pad"):
             values[match[1]] = float(match[2])
     return values
 
