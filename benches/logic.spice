@@ -25,11 +25,14 @@ abridge_in [rst_n hit cfg_shift cfg_in] [rst_n_d hit_d cfg_shift_d cfg_in_d] to_
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 asearch [clk_d rst_n_d hit_d cfg_shift_d cfg_in_d]
-+ [d5_d d4_d d3_d d2_d d1_d d0_d half_d done_d tp1_d tp0_d cfg_out_d] search
++ [counting_d gate_enable_d blr_enable_d delay1_d delay0_d
++ d5_d d4_d d3_d d2_d d1_d d0_d half_d done_d tp1_d tp0_d cfg_out_d] search
 .model search d_cosim simulation="$ROOT/build/logic/trim_search_cosim.so"
 
-abridge_out [d5_d d4_d d3_d d2_d d1_d d0_d half_d done_d tp1_d tp0_d cfg_out_d]
-+ [d5_source d4_source d3_source d2_source d1_source d0_source half_source done
+abridge_out [counting_d gate_enable_d blr_enable_d delay1_d delay0_d
++ d5_d d4_d d3_d d2_d d1_d d0_d half_d done_d tp1_d tp0_d cfg_out_d]
++ [counting_source gate_enable_source blr_enable_source delay1_source delay0_source
++ d5_source d4_source d3_source d2_source d1_source d0_source half_source done
 + tp1_logic tp0_logic cfg_out] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
@@ -45,3 +48,15 @@ rd1 d1_source d1 1k
 rd0 d0_source d0 1k
 rhalf half_source half 1k
 ccfg_out cfg_out 0 5f
+
+* mode lines behind 1 kOhm
+rcounting counting_source counting 1k
+ccounting counting 0 5f
+rgate_enable gate_enable_source gate_enable 1k
+cgate_enable gate_enable 0 5f
+rblr_enable blr_enable_source blr_enable 1k
+cblr_enable blr_enable 0 5f
+rdelay1 delay1_source delay1 1k
+cdelay1 delay1 0 5f
+rdelay0 delay0_source delay0 1k
+cdelay0 delay0 0 5f

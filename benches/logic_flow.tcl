@@ -31,6 +31,10 @@ foreach corner {slow fast} {
 }
 report_check_types -violators
 
+# configuration chain hops
+report_checks -path_delay min_max -from [get_ports cfg_in] -digits 3
+report_checks -path_delay min_max -to [get_ports cfg_out] -digits 3
+
 set setup [worst_slack -max]
 set hold [worst_slack -min]
 foreach slack [list $setup $hold] {

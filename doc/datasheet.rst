@@ -136,60 +136,131 @@ and more.
 Configuration register
 ----------------------
 
-The configuration is a 48-bit shift register, which the channels of a chip
+The configuration is a 56-bit shift register, which the channels of a chip
 chain from ``cfg_out`` to the next ``cfg_in``. While ``cfg_shift`` is high,
 every clock moves the register one bit towards ``cfg_out`` and takes
-``cfg_in`` into bit 47. A frame is therefore sent LSB first, exactly 48
-clocks move it, and the frame of the channel at the far end of the chain
-goes first. While ``cfg_shift`` is low, the register copies the live fields
-on every clock, so ``cfg_out`` shows bit 0 at once and a frame is read in
-the same 48 clocks that write it. A controller that only reads feeds
-``cfg_out`` back into the chain. The writable fields take the register's
-contents on the first clock after ``cfg_shift`` falls.
+``cfg_in`` into bit 55. A frame is therefore sent LSB first, and the frame of
+the channel at the far end of the chain goes first. ``cfg_out`` is launched
+on the falling edge of ``clk``, half a period before the next channel takes
+it, so the chain keeps its hold margin when the clocks of neighbouring
+channels are skewed. While ``cfg_shift`` is low, the register copies the
+live fields on every clock. ``cfg_out`` then shows bit 0 from the next
+falling edge, and a frame is read in the same clocks that write it. A
+controller that only reads feeds ``cfg_out`` back into the chain.
+
+Only complete frames load. The block counts the clocks on which
+``cfg_shift`` is high, and the count is cleared while ``cfg_shift`` is low.
+On the first clock after ``cfg_shift`` falls, the writable fields take the
+register's contents if the count is a nonzero multiple of 56, so a chain of
+n channels is written in exactly n x 56 clocks. After any other count, such
+as a short frame or a frame interrupted by a low ``cfg_shift``, every field
+keeps its value and the register recaptures the live fields. Each 56 clocks
+move every channel's contents one place along the chain, so a count of 56
+on a longer chain also loads, with each channel taking the settings that
+its neighbour held.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 60 20
+   :widths: 8 16 14 50
 
    * - Bits
      - Field
-     - Reset value
+     - Reset
+     - Meaning
    * - 7:0
-     - sample count, odd; 0 acts as 1
+     - samples
      - 151
+     - Samples of ``hit`` for each bit of the search, odd. 0 acts as 1.
    * - 11:8
-     - clocks between samples; 0 and 1 take consecutive clocks
+     - interval
      - 8 (4 us)
+     - Clocks between samples. 0 and 1 take consecutive clocks.
    * - 15:12
-     - settling wait after each code change, clocks; under 2 acts as 2
+     - settle
      - 4
+     - Settling wait after each code change, in clocks. Values under 2 act
+       as 2.
    * - 31:16
-     - start wait, clocks; 0 acts as 1
+     - start
      - 16384 (8.2 ms)
+     - Start wait in clocks. 0 acts as 1.
    * - 33:32
-     - peaking-time code, drives ``tp[1:0]``
+     - peaking
      - 2
+     - Peaking-time code, drives ``tp[1:0]``.
    * - 39:34
      - forced code
      - 0
+     - Code driven on ``code[5:0]`` while bit 40 is set.
    * - 40
-     - forced code enable
+     - force enable
      - 0
-   * - 46:41
-     - code found by the search, read only
+     - Holds the search at its start and drives the forced code.
+   * - 41
+     - gate enable
+     - 1
+     - Holder gating, drives ``gate_enable`` once the channel has counted
+       since reset.
+   * - 42
+     - BLR enable
      - 0
-   * - 47
-     - ``done``, read only
+     - Baseline restorer, drives ``blr_enable``.
+   * - 44:43
+     - delay
+     - 1
+     - Restore delay code of the pulse stretcher, drives ``delay[1:0]``
+       (0 is the shortest).
+   * - 48:45
+     - reserved
      - 0
+     - Stored and read back. One bit is set aside for the enable of active
+       feedback discharge.
+   * - 54:49
+     - found code
+     - 0
+     - Code found by the search, read only.
+   * - 55
+     - done
+     - 0
+     - ``done``, read only.
 
 A load that changes any of bits 33:0 restarts the search from its start
 wait, with code 0 and ``half`` and ``done`` low. A load of the same values,
-such as a read-back, leaves the search and its result alone. With bit 40
-set, ``code`` shows the forced code and ``half`` stays low (for threshold
-scans), while the search is held at its start with bits 46:41 and 47 low.
-The load that clears bit 40 restarts the search. The peaking codes 0 to 3
-scale every time constant of the shaper by 0.74, 0.86, 1.0 and 1.16; the
-code whose peaking time lies nearest 1.0 us is found per part at test.
+such as a read-back, leaves the search and its result alone, and so does a
+load that changes only bits 48:41. With bit 40 set, ``code`` shows the
+forced code and ``half`` stays low (for threshold scans), while the search
+is held at its start with bits 54:49 and 55 low. The load that clears bit 40
+restarts the search. The peaking codes 0 to 3 scale every time constant of
+the shaper by 0.74, 0.86, 1.0 and 1.16, and the code whose peaking time lies
+nearest 1.0 us is found per part at test.
+
+Bits 48:41 drive the mode outputs of ``trim_search``, which go to the pulse
+stretcher. Each output comes from a flop, because the stretcher is
+asynchronous and would take a glitch for a gate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 60
+
+   * - Output
+     - Rule
+   * - ``counting``
+     - ``done`` or bit 40
+   * - ``gate_enable``
+     - bit 41 and settled, where settled is set on the first clock with
+       ``counting`` high after reset and is cleared only by ``rst_n``
+   * - ``blr_enable``
+     - bit 42
+   * - ``delay[1:0]``
+     - bits 44:43
+
+The first search after reset therefore runs with the baseline holder free,
+so that it settles. A search restarted after ``done`` runs with
+``gate_enable`` high, which holds the holder's integrator until the new
+``done``, because its level was set under the gate. Threshold scans with a
+forced code are gated hit by hit. Every search must run with the beam off,
+because hits during a search bias its majority and move the baseline that
+it trims against.
 
 Electrical characteristics
 --------------------------

@@ -5,7 +5,8 @@ module trim_search #(
     parameter int INTERVAL = 8,
     parameter int SETTLE_CYCLES = 4,
     parameter int START_CYCLES = 16384,
-    parameter int PEAKING_CODE = 2
+    parameter int PEAKING_CODE = 2,
+    parameter int DELAY_CODE = 1
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -16,11 +17,21 @@ module trim_search #(
     output logic [5:0] code,
     output logic       half,
     output logic       done,
-    output logic [1:0] tp
+    output logic [1:0] tp,
+    output logic       counting,
+    output logic       gate_enable,
+    output logic       blr_enable,
+    output logic [1:0] delay
 );
 
-    localparam logic [40:0] DEFAULTS = {
-        1'b0, 6'd0, 2'(PEAKING_CODE), 16'(START_CYCLES), 4'(SETTLE_CYCLES), 4'(INTERVAL), 8'(SAMPLES)
+    localparam int FRAME = 56;
+
+    // mode byte: reserved, delay code, BLR enable, gate enable
+    localparam logic [7:0] MODE_DEFAULT = {4'd0, 2'(DELAY_CODE), 1'b0, 1'b1};
+
+    localparam logic [48:0] DEFAULTS = {
+        MODE_DEFAULT, 1'b0, 6'd0, 2'(PEAKING_CODE), 16'(START_CYCLES), 4'(SETTLE_CYCLES), 4'(INTERVAL),
+        8'(SAMPLES)
     };
 
     typedef enum logic [1:0] {
@@ -38,11 +49,14 @@ module trim_search #(
     logic [1:0] peaking;
     logic [5:0] forced_code;
     logic force_enable;
+    logic [7:0] mode;
 
-    logic [47:0] chain;
-    logic shifted;
+    logic [FRAME-1:0] chain;
+    logic [5:0] position;
+    logic whole;
     logic update, restart, held;
-    logic [40:0] settings, settings_next;
+    logic [48:0] settings, settings_next;
+    logic settled, settled_next, counting_next;
 
     state_t state, state_next;
     logic hit_meta, hit_sync;
@@ -52,14 +66,15 @@ module trim_search #(
     logic [5:0] trial, trial_next, found, found_next;
     logic searching, searching_next, done_next;
 
-    assign settings = {force_enable, forced_code, peaking, start, settle, interval, samples};
+    assign settings = {mode, force_enable, forced_code, peaking, start, settle, interval, samples};
 
-    // The fields take the chain on the first clock after shifting stops. Only a change of bits
-    // 33:0 restarts the search, so a read-back that shifts the frame round leaves it running.
-    // The chain captures the next state, so a read that starts on any clock is current.
-    assign update = shifted && !cfg_shift;
+    // The fields take the chain on the first clock after shifting stops, and only if the shift
+    // clocks made whole frames, so a short or paused frame changes nothing. Only a change of
+    // bits 33:0 restarts the search, so a read-back or a new mode byte leaves it running. The
+    // chain captures the next state, so a read that starts on any clock is current.
+    assign update = whole && !cfg_shift;
     assign restart = update && (chain[33:0] != settings[33:0]);
-    assign settings_next = update ? chain[40:0] : settings;
+    assign settings_next = update ? chain[48:0] : settings;
 
     // Force enable holds the search in its start state. The loaded bit holds it from the update
     // clock and the present bit through the update that clears it, so the release starts the
@@ -73,24 +88,65 @@ module trim_search #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            shifted <= 1'b0;
             chain <= {7'd0, DEFAULTS};
-            {force_enable, forced_code, peaking, start, settle, interval, samples} <= DEFAULTS;
+            {mode, force_enable, forced_code, peaking, start, settle, interval, samples} <= DEFAULTS;
         end else begin
-            shifted <= cfg_shift;
             if (cfg_shift) begin
-                chain <= {cfg_in, chain[47:1]};
+                chain <= {cfg_in, chain[FRAME-1:1]};
             end else begin
                 chain <= {done_next, found_next, settings_next};
             end
-            {force_enable, forced_code, peaking, start, settle, interval, samples} <= settings_next;
+            {mode, force_enable, forced_code, peaking, start, settle, interval, samples} <= settings_next;
         end
     end
 
-    assign cfg_out = chain[0];
+    // shift clocks modulo the frame
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            position <= '0;
+            whole <= 1'b0;
+        end else if (cfg_shift) begin
+            position <= (position == 6'(FRAME - 1)) ? '0 : position + 6'd1;
+            whole <= (position == 6'(FRAME - 1));
+        end else begin
+            position <= '0;
+            whole <= 1'b0;
+        end
+    end
+
+    // Lock-up stage: cfg_out changes on the falling edge, half a period before the next channel
+    // takes it, so clock skew along the chain can't break its hold.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cfg_out <= DEFAULTS[0];
+        end else begin
+            cfg_out <= chain[0];
+        end
+    end
+
     assign tp = peaking;
     assign code = force_enable ? forced_code : found;
     assign half = searching && !force_enable;
+
+    // The mode outputs feed the asynchronous pulse stretcher, so each comes straight from a
+    // flop. An OR of done and force enable could glitch low where one falls as the other rises.
+    assign counting_next = done_next || settings_next[40];
+    assign settled_next = settled || counting_next;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            settled <= 1'b0;
+            counting <= 1'b0;
+            gate_enable <= 1'b0;
+        end else begin
+            settled <= settled_next;
+            counting <= counting_next;
+            gate_enable <= settings_next[41] && settled_next;
+        end
+    end
+
+    assign blr_enable = mode[1];
+    assign delay = mode[3:2];
 
     // two-stage synchroniser on the comparator output
     always_ff @(posedge clk or negedge rst_n) begin

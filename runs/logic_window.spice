@@ -19,11 +19,14 @@ abridge_in [clk rst_n hit cfg_shift cfg_in] [clk_d rst_n_d hit_d cfg_shift_d cfg
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 asearch [clk_d rst_n_d hit_d cfg_shift_d cfg_in_d]
-+ [d5_d d4_d d3_d d2_d d1_d d0_d half_d done_d tp1_d tp0_d cfg_out_d] search
++ [counting_d gate_enable_d blr_enable_d delay1_d delay0_d
++ d5_d d4_d d3_d d2_d d1_d d0_d half_d done_d tp1_d tp0_d cfg_out_d] search
 .model search d_cosim simulation="$ROOT/build/logic/trim_search_cosim.so"
 
-abridge_out [d5_d d4_d d3_d d2_d d1_d d0_d half_d done_d tp1_d tp0_d cfg_out_d]
-+ [d5_source d4_source d3_source d2_source d1_source d0_source half_source done
+abridge_out [counting_d gate_enable_d blr_enable_d delay1_d delay0_d
++ d5_d d4_d d3_d d2_d d1_d d0_d half_d done_d tp1_d tp0_d cfg_out_d]
++ [counting gate_enable blr_enable delay1 delay0
++ d5_source d4_source d3_source d2_source d1_source d0_source half_source done
 + tp1_logic tp0_logic cfg_out] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 

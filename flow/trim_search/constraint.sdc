@@ -17,7 +17,7 @@ set_load 0.01 [all_outputs]
 
 set synchronous_inputs {}
 foreach port [all_inputs -no_clocks] {
-    if {[get_name $port] ni {hit rst_n}} {
+    if {[get_name $port] ni {hit rst_n cfg_in}} {
         lappend synchronous_inputs $port
     }
 }
@@ -27,6 +27,16 @@ if {[llength $synchronous_inputs] > 0} {
 }
 set_output_delay -clock clk -max [expr {$period * $io_fraction}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# configuration chain
+# cfg_in comes from the previous channel's falling-edge cfg_out flop, and cfg_out goes to the
+# next channel's rising-edge register. The clocks of neighbouring channels may differ by up to
+# chain_skew either way, so each hop is checked with the neighbour's edge moved by that much.
+set chain_skew 25.0
+set_input_delay -clock clk -clock_fall -max [expr {$period * $io_fraction + $chain_skew}] [get_ports cfg_in]
+set_input_delay -clock clk -clock_fall -min [expr {-$chain_skew}] [get_ports cfg_in]
+set_output_delay -clock clk -max [expr {$period * $io_fraction + $chain_skew}] [get_ports cfg_out]
+set_output_delay -clock clk -min [expr {-$chain_skew}] [get_ports cfg_out]
 
 # rst_n must be released on clk by a reset synchroniser outside the block, so its
 # recovery and removal are timed as for any other input

@@ -13,10 +13,11 @@ module trim_search_reset_tb;
     logic cfg_out;
     logic [5:0] code;
     logic half, done;
-    logic [1:0] tp;
+    logic [1:0] tp, delay;
+    logic counting, gate_enable, blr_enable;
 
     logic checking = 1'b0;
-    logic [47:0] frame = {7'd0, 1'b0, 6'd0, 2'd1, 16'(START), 4'd4, 4'd1, 8'd3};
+    logic [55:0] frame = {7'd0, 8'b0000_1011, 1'b0, 6'd0, 2'd1, 16'(START), 4'd4, 4'd1, 8'd3};
     int unknown_outputs = 0;
     int cycles = 0;
 
@@ -32,7 +33,11 @@ module trim_search_reset_tb;
         .code(code),
         .half(half),
         .done(done),
-        .tp(tp)
+        .tp(tp),
+        .counting(counting),
+        .gate_enable(gate_enable),
+        .blr_enable(blr_enable),
+        .delay(delay)
     );
 
     always #250 clk = ~clk;
@@ -64,6 +69,11 @@ module trim_search_reset_tb;
         end
         if ($isunknown(cfg_out)) begin
             $display("FAIL %s: cfg_out %b", where, cfg_out);
+            unknown_outputs++;
+        end
+        if ($isunknown({counting, gate_enable, blr_enable, delay})) begin
+            $display("FAIL %s: counting %b gate_enable %b blr_enable %b delay %b", where, counting, gate_enable,
+                     blr_enable, delay);
             unknown_outputs++;
         end
     endtask
@@ -118,7 +128,8 @@ module trim_search_reset_tb;
         run_to_done("hit unknown until the search");
 
         // reset in the middle of a frame, released with the shift line still high, after which
-        // a whole frame (three samples, the short start wait, peaking code 1) is shifted in
+        // a whole frame (three samples, the short start wait, peaking code 1, BLR on, delay code 2)
+        // is shifted in
         repeat (5) @(negedge clk);
         cfg_shift = 1'b1;
         for (int i = 0; i < 20; i++) begin
@@ -130,14 +141,17 @@ module trim_search_reset_tb;
         repeat (2) @(negedge clk);
         hit = 1'b0;
         rst_n = 1'b1;
-        for (int i = 0; i < 48; i++) begin
+        for (int i = 0; i < 56; i++) begin
             cfg_in = frame[i];
             @(negedge clk);
         end
         cfg_shift = 1'b0;
         cfg_in = 1'b0;
         run_to_done("reset while shifting");
-        if (tp !== 2'd1) $fatal(1, "reset while shifting: tp %b after the frame", tp);
+        if (tp !== 2'd1 || blr_enable !== 1'b1 || delay !== 2'd2 || gate_enable !== 1'b1) begin
+            $fatal(1, "reset while shifting: tp %b blr_enable %b delay %b gate_enable %b after the frame", tp,
+                   blr_enable, delay, gate_enable);
+        end
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;

@@ -6,9 +6,17 @@ module trim_search_tb;
     parameter int START = 40;
     parameter int CLOCK_LIMIT = 2000000;
 
+    // The first channel's clock leads the second's, as a chain across a skewed clock tree would
+    // see it. Without the falling-edge cfg_out the second channel would take each bit a clock early.
+    parameter int CHAIN_SKEW = 100;
+
     localparam real SILICON_NOISE = 21.0;
+    localparam int FRAME = 56;
+    localparam int SHIFT_MAX = 4 * FRAME;
+    localparam logic [7:0] MODE_DEFAULT = 8'b0000_0101;
 
     logic clk = 1'b0;
+    logic first_clk = 1'b0;
     logic rst_n = 1'b1;
     logic product_rst_n = 1'b1;
     logic cfg_shift = 1'b0;
@@ -21,6 +29,19 @@ module trim_search_tb;
     logic [2:0] hit, half, done;
     logic [2:0][5:0] code;
     logic [2:0][1:0] tp;
+    logic [2:0] counting, gate_enable, blr_enable;
+    logic [2:0][1:0] delay;
+
+    // expected mode outputs: the loaded mode byte and force enable, and whether counting has
+    // been high since reset
+    logic [2:0][7:0] mode_expected = {3{MODE_DEFAULT}};
+    logic [2:0] forced_expected = '0;
+    logic [2:0] settled_expected = '0;
+    logic [2:0] was_reset = '0;
+    int mode_errors = 0;
+    int gate_rise_cycle[3];
+    int gate_drops[3];
+    logic [2:0] gate_before = '0;
 
     int failures = 0;
     int cycles = 0;
@@ -36,7 +57,7 @@ module trim_search_tb;
     trim_search #(
         .START_CYCLES(START)
     ) first (
-        .clk(clk),
+        .clk(first_clk),
         .rst_n(rst_n),
         .hit(hit[0]),
         .cfg_shift(cfg_shift),
@@ -45,7 +66,11 @@ module trim_search_tb;
         .code(code[0]),
         .half(half[0]),
         .done(done[0]),
-        .tp(tp[0])
+        .tp(tp[0]),
+        .counting(counting[0]),
+        .gate_enable(gate_enable[0]),
+        .blr_enable(blr_enable[0]),
+        .delay(delay[0])
     );
 
     trim_search #(
@@ -60,7 +85,11 @@ module trim_search_tb;
         .code(code[1]),
         .half(half[1]),
         .done(done[1]),
-        .tp(tp[1])
+        .tp(tp[1]),
+        .counting(counting[1]),
+        .gate_enable(gate_enable[1]),
+        .blr_enable(blr_enable[1]),
+        .delay(delay[1])
     );
 
     // a channel at the product's reset values
@@ -74,7 +103,11 @@ module trim_search_tb;
         .code(code[2]),
         .half(half[2]),
         .done(done[2]),
-        .tp(tp[2])
+        .tp(tp[2]),
+        .counting(counting[2]),
+        .gate_enable(gate_enable[2]),
+        .blr_enable(blr_enable[2]),
+        .delay(delay[2])
     );
 
     comparator_model model0 (.clk(clk), .code(code[0]), .half(half[0]), .hit(hit[0]));
@@ -82,6 +115,7 @@ module trim_search_tb;
     comparator_model model2 (.clk(clk), .code(code[2]), .half(half[2]), .hit(hit[2]));
 
     always #250 clk = ~clk;
+    always @(clk) first_clk <= #(500 - CHAIN_SKEW) clk;
 
     always @(posedge clk) begin
         cycles++;
@@ -91,7 +125,8 @@ module trim_search_tb;
     end
 
     // search starts, searches cut short and done falling, per channel. The monitor samples a
-    // quarter period after the edge, away from the bench's own steps at +1 ns and the falling edge.
+    // fifth of a period after the edge, away from the bench's own steps after the falling edge
+    // and from the first channel's edges.
     always @(posedge clk) begin
         #100;
         for (int i = 0; i < 3; i++) begin
@@ -102,10 +137,35 @@ module trim_search_tb;
             if (!half[i] && half_before[i] && !done[i]) aborts[i]++;
             if (done[i] && !done_before[i]) done_cycle[i] = cycles;
             if (!done[i] && done_before[i]) drops[i]++;
+            if (gate_enable[i] && !gate_before[i]) gate_rise_cycle[i] = cycles;
+            if (!gate_enable[i] && gate_before[i]) gate_drops[i]++;
+            if (was_reset[i]) check_modes(i);
         end
         half_before = half;
         done_before = done;
+        gate_before = gate_enable;
     end
+
+    // mode outputs against the loaded fields, every clock
+    task automatic check_modes(input int channel);
+        logic [7:0] mode;
+        logic counting_expected, gate_expected;
+        mode = mode_expected[channel];
+        counting_expected = done[channel] || forced_expected[channel];
+        settled_expected[channel] = settled_expected[channel] || counting_expected;
+        gate_expected = mode[0] && settled_expected[channel];
+        if (counting[channel] !== counting_expected || gate_enable[channel] !== gate_expected ||
+            blr_enable[channel] !== mode[1] || delay[channel] !== mode[3:2]) begin
+            if (mode_errors < 20) begin
+                $display({"FAIL clock %0d, channel %0d: counting %b gate_enable %b blr_enable %b delay %0d, ",
+                          "expected %b %b %b %0d"}, cycles, channel, counting[channel], gate_enable[channel],
+                         blr_enable[channel], delay[channel], counting_expected, gate_expected, mode[1],
+                         mode[3:2]);
+            end
+            mode_errors++;
+            failures++;
+        end
+    endtask
 
     task automatic fail(input string message);
         $display("FAIL %s", message);
@@ -117,39 +177,48 @@ module trim_search_tb;
             starts[i] = 0;
             aborts[i] = 0;
             drops[i] = 0;
+            gate_drops[i] = 0;
         end
         half_before = half;
         done_before = done;
+        gate_before = gate_enable;
     endtask
 
     // frames
 
-    function automatic logic [47:0] frame(input int samples, input int interval, input int settle,
+    function automatic logic [FRAME-1:0] frame(input int samples, input int interval, input int settle,
                                           input int start, input int peaking, input int forced,
                                           input int force_enable);
-        return {7'd0, 1'(force_enable), 6'(forced), 2'(peaking), 16'(start), 4'(settle), 4'(interval),
-                8'(samples)};
+        return {7'd0, MODE_DEFAULT, 1'(force_enable), 6'(forced), 2'(peaking), 16'(start), 4'(settle),
+                4'(interval), 8'(samples)};
     endfunction
 
-    function automatic string describe(input logic [47:0] value);
+    function automatic logic [FRAME-1:0] with_mode(input logic [FRAME-1:0] value, input logic [7:0] mode);
+        logic [FRAME-1:0] changed;
+        changed = value;
+        changed[48:41] = mode;
+        return changed;
+    endfunction
+
+    function automatic string describe(input logic [FRAME-1:0] value);
         return $sformatf({"samples %0d interval %0d settle %0d start %0d peaking %0d forced %0d force %b ",
-                          "found %0d done %b"}, value[7:0], value[11:8], value[15:12], value[31:16],
-                         value[33:32], value[39:34], value[40], value[46:41], value[47]);
+                          "mode %b found %0d done %b"}, value[7:0], value[11:8], value[15:12], value[31:16],
+                         value[33:32], value[39:34], value[40], value[48:41], value[54:49], value[55]);
     endfunction
 
-    function automatic int samples_of(input logic [47:0] value);
+    function automatic int samples_of(input logic [FRAME-1:0] value);
         return value[7:0] > 0 ? int'(value[7:0]) : 1;
     endfunction
 
     // clocks a whole search may take, with a margin
-    function automatic int search_clocks(input logic [47:0] value);
+    function automatic int search_clocks(input logic [FRAME-1:0] value);
         int interval;
         interval = value[11:8] > 0 ? int'(value[11:8]) : 1;
         return int'(value[31:16]) + 6 * (int'(value[15:12]) + samples_of(value) * interval + 3) + 20;
     endfunction
 
     // clocks from half rising to done: per bit the settling wait, the samples and the decision
-    function automatic int search_length(input logic [47:0] value);
+    function automatic int search_length(input logic [FRAME-1:0] value);
         int settle, interval;
         settle = value[15:12] > 1 ? int'(value[15:12]) : 2;
         interval = value[11:8] > 0 ? int'(value[11:8]) : 1;
@@ -157,8 +226,8 @@ module trim_search_tb;
     endfunction
 
     // one of the five fields that restart the search, set to another legal value
-    function automatic logic [47:0] change_field(input logic [47:0] value, input int field);
-        logic [47:0] changed;
+    function automatic logic [FRAME-1:0] change_field(input logic [FRAME-1:0] value, input int field);
+        logic [FRAME-1:0] changed;
         changed = value;
         case (field)
             0: changed[7:0] = value[7:0] == 8'd11 ? 8'd13 : 8'd11;
@@ -170,13 +239,13 @@ module trim_search_tb;
         return changed;
     endfunction
 
-    function automatic logic [47:0] with_found(input logic [47:0] value, input logic [5:0] found,
+    function automatic logic [FRAME-1:0] with_found(input logic [FRAME-1:0] value, input logic [5:0] found,
                                                input logic finished);
-        return {finished, found, value[40:0]};
+        return {finished, found, value[48:0]};
     endfunction
 
-    task automatic check_frame(input string where, input logic [47:0] got, input logic [47:0] want,
-                               input logic [47:0] mask);
+    task automatic check_frame(input string where, input logic [FRAME-1:0] got, input logic [FRAME-1:0] want,
+                               input logic [FRAME-1:0] mask);
         if ((got & mask) !== (want & mask)) begin
             fail($sformatf("%s: read %s", where, describe(got)));
             $display("     expected %s", describe(want));
@@ -185,49 +254,93 @@ module trim_search_tb;
 
     // configuration port
 
-    // one bit a clock, LSB first, and the bit read before each shift; a round trip writes back
-    // what it reads. The task returns after the update clock.
-    task automatic shift_frames(input bit to_product, input logic [95:0] write, input bit round,
-                                output logic [95:0] read);
-        int length;
-        length = to_product ? 48 : 96;
+    // One bit a clock, LSB first, read a little after the falling edge that launches it. A
+    // round trip writes back what it reads. A pause drops cfg_shift for some clocks before bit
+    // pause_at. The task returns after the update clock.
+    task automatic shift_bits(input bit to_product, input logic [SHIFT_MAX-1:0] write, input int length,
+                              input bit round, input int pause_at, input int pause_length,
+                              output logic [SHIFT_MAX-1:0] read);
+        logic [SHIFT_MAX-1:0] sent;
         read = '0;
+        sent = '0;
         for (int i = 0; i < length; i++) begin
             @(negedge clk);
+            #1;
+            if (i == pause_at && pause_length > 0) begin
+                cfg_shift = 1'b0;
+                product_shift = 1'b0;
+                @(posedge clk);
+                #1;
+                expect_loads(to_product, sent, 0, pause_at);
+                repeat (pause_length - 1) @(posedge clk);
+                @(negedge clk);
+                #1;
+            end
+            read[i] = to_product ? product_out : cfg_out;
+            sent[i] = round ? read[i] : write[i];
             if (to_product) begin
-                read[i] = product_out;
-                product_in = round ? product_out : write[i];
+                product_in = sent[i];
                 product_shift = 1'b1;
             end else begin
-                read[i] = cfg_out;
-                cfg_in = round ? cfg_out : write[i];
+                cfg_in = sent[i];
                 cfg_shift = 1'b1;
             end
         end
         @(negedge clk);
+        #1;
         product_shift = 1'b0;
         cfg_shift = 1'b0;
         product_in = 1'b0;
         cfg_in = 1'b0;
         @(posedge clk);
         #1;
+        if (pause_length > 0 && pause_at > 0 && pause_at < length) begin
+            expect_loads(to_product, sent, pause_at, length - pause_at);
+        end else begin
+            expect_loads(to_product, sent, 0, length);
+        end
     endtask
 
-    task automatic write_chain(input logic [47:0] first_frame, input logic [47:0] second_frame);
-        logic [95:0] ignored;
+    // Each whole frame of a run of shift clocks moves one channel's contents along the chain, and
+    // the update loads what then lies in each register. A run of any other length loads nothing.
+    task automatic expect_loads(input bit to_product, input logic [SHIFT_MAX-1:0] sent, input int first_bit,
+                                input int length);
+        logic [FRAME-1:0] chunk;
+        if (length == 0 || length % FRAME != 0) return;
+        for (int k = 0; k < length / FRAME; k++) begin
+            chunk = sent[first_bit + k * FRAME +: FRAME];
+            if (to_product) begin
+                mode_expected[2] = chunk[48:41];
+                forced_expected[2] = chunk[40];
+            end else begin
+                mode_expected[1] = mode_expected[0];
+                forced_expected[1] = forced_expected[0];
+                mode_expected[0] = chunk[48:41];
+                forced_expected[0] = chunk[40];
+            end
+        end
+    endtask
+
+    task automatic shift_frames(input bit to_product, input logic [SHIFT_MAX-1:0] write, input bit round,
+                                output logic [SHIFT_MAX-1:0] read);
+        shift_bits(to_product, write, to_product ? FRAME : 2 * FRAME, round, 0, 0, read);
+    endtask
+
+    task automatic write_chain(input logic [FRAME-1:0] first_frame, input logic [FRAME-1:0] second_frame);
+        logic [SHIFT_MAX-1:0] ignored;
         shift_frames(1'b0, {first_frame, second_frame}, 1'b0, ignored);
     endtask
 
-    task automatic read_chain(output logic [47:0] first_frame, output logic [47:0] second_frame);
-        logic [95:0] read;
+    task automatic read_chain(output logic [FRAME-1:0] first_frame, output logic [FRAME-1:0] second_frame);
+        logic [SHIFT_MAX-1:0] read;
         shift_frames(1'b0, '0, 1'b1, read);
-        {first_frame, second_frame} = read;
+        {first_frame, second_frame} = read[2*FRAME-1:0];
     endtask
 
-    task automatic read_product(output logic [47:0] product_frame);
-        logic [95:0] read;
+    task automatic read_product(output logic [FRAME-1:0] product_frame);
+        logic [SHIFT_MAX-1:0] read;
         shift_frames(1'b1, '0, 1'b1, read);
-        product_frame = read[47:0];
+        product_frame = read[FRAME-1:0];
     endtask
 
     // behavioural channel
@@ -288,6 +401,12 @@ module trim_search_tb;
     task automatic reset_chain();
         @(negedge clk);
         rst_n = 1'b0;
+        for (int i = 0; i < 2; i++) begin
+            mode_expected[i] = MODE_DEFAULT;
+            forced_expected[i] = 1'b0;
+            settled_expected[i] = 1'b0;
+            was_reset[i] = 1'b1;
+        end
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
         clear_monitors();
@@ -296,6 +415,10 @@ module trim_search_tb;
     task automatic reset_product();
         @(negedge clk);
         product_rst_n = 1'b0;
+        mode_expected[2] = MODE_DEFAULT;
+        forced_expected[2] = 1'b0;
+        settled_expected[2] = 1'b0;
+        was_reset[2] = 1'b1;
         repeat (2) @(negedge clk);
         product_rst_n = 1'b1;
         clear_monitors();
@@ -338,7 +461,7 @@ module trim_search_tb;
     endtask
 
     // half rises on the start-th clock after the release or the update, at the cycle given
-    task automatic check_timing(input string label, input int channel, input logic [47:0] value,
+    task automatic check_timing(input string label, input int channel, input logic [FRAME-1:0] value,
                                 input int released);
         int start, waited, searched;
         start = value[31:16] > 0 ? int'(value[31:16]) : 1;
@@ -359,8 +482,8 @@ module trim_search_tb;
 
     // reset the chain, load it unless it runs at its reset values, search on both channels and
     // check the result, which must then hold
-    task automatic search_pair(input string label, input logic [47:0] first_frame,
-                               input logic [47:0] second_frame, input bit load, input real first_offset,
+    task automatic search_pair(input string label, input logic [FRAME-1:0] first_frame,
+                               input logic [FRAME-1:0] second_frame, input bit load, input real first_offset,
                                input real second_offset, input real sigma, input real hysteresis,
                                input int seed, input bit verbose, output real first_residual,
                                output real second_residual);
@@ -400,11 +523,11 @@ module trim_search_tb;
 
     // tests
 
-    localparam logic [47:0] LOW_BITS = {7'd0, {41{1'b1}}};
-    localparam logic [47:0] ALL_BITS = {48{1'b1}};
+    localparam logic [FRAME-1:0] LOW_BITS = {7'd0, {49{1'b1}}};
+    localparam logic [FRAME-1:0] ALL_BITS = {FRAME{1'b1}};
 
     task automatic test_reset_values();
-        logic [47:0] first_frame, second_frame, product_frame, chain_default;
+        logic [FRAME-1:0] first_frame, second_frame, product_frame, chain_default;
         chain_default = frame(151, 8, 4, START, 2, 0, 0);
         reset_chain();
         reset_product();
@@ -413,6 +536,7 @@ module trim_search_tb;
                 fail($sformatf("reset, channel %0d: code %0d half %b done %b tp %0d", i, code[i], half[i],
                                done[i], tp[i]));
             end
+            check_mode_outputs("reset", i, 1'b0, 1'b0, 1'b0, 2'd1);
         end
         read_chain(first_frame, second_frame);
         check_frame("reset, first", first_frame, chain_default, ALL_BITS);
@@ -422,7 +546,7 @@ module trim_search_tb;
     endtask
 
     task automatic test_default_search();
-        logic [47:0] chain_default, first_frame, second_frame;
+        logic [FRAME-1:0] chain_default, first_frame, second_frame;
         real first_residual, second_residual;
         chain_default = frame(151, 8, 4, START, 2, 0, 0);
         search_pair("defaults", chain_default, chain_default, 1'b0, 17.3, -41.8, 2.0, 0.0, 11, 1'b1,
@@ -439,7 +563,7 @@ module trim_search_tb;
     endtask
 
     task automatic test_loaded_settings();
-        logic [47:0] first_load, second_load, first_frame, second_frame;
+        logic [FRAME-1:0] first_load, second_load, first_frame, second_frame;
         real first_residual, second_residual;
         first_load = frame(7, 3, 5, 100, 1, 42, 0);
         second_load = frame(15, 2, 3, 60, 3, 21, 0);
@@ -461,9 +585,9 @@ module trim_search_tb;
     endtask
 
     task automatic test_rewrite();
-        logic [47:0] first_load, second_load, changed, first_frame, second_frame;
+        logic [FRAME-1:0] first_load, second_load, changed, first_frame, second_frame;
         logic [5:0] second_code;
-        logic [95:0] ignored;
+        logic [SHIFT_MAX-1:0] ignored;
         real first_residual, second_residual;
         // 31 samples two clocks apart, so that a whole frame fits into one search
         first_load = frame(31, 2, 4, 30, 2, 0, 0);
@@ -547,7 +671,7 @@ module trim_search_tb;
     endtask
 
     task automatic test_peaking_codes();
-        logic [47:0] first_load, second_load, first_frame, second_frame;
+        logic [FRAME-1:0] first_load, second_load, first_frame, second_frame;
         reset_chain();
         for (int peaking = 0; peaking < 4; peaking++) begin
             first_load = frame(9, 2, 4, 30, peaking, 0, 0);
@@ -562,9 +686,226 @@ module trim_search_tb;
         end
     endtask
 
+    // mode byte
+
+    task automatic check_mode_outputs(input string label, input int channel, input logic counting_wanted,
+                                      input logic gate_wanted, input logic blr_wanted,
+                                      input logic [1:0] delay_wanted);
+        if (counting[channel] !== counting_wanted || gate_enable[channel] !== gate_wanted ||
+            blr_enable[channel] !== blr_wanted || delay[channel] !== delay_wanted) begin
+            fail($sformatf("%s, channel %0d: counting %b gate_enable %b blr_enable %b delay %0d", label, channel,
+                           counting[channel], gate_enable[channel], blr_enable[channel], delay[channel]));
+        end
+    endtask
+
+    // every bit of the byte written and read back, during and after a search, which goes on
+    task automatic test_mode_byte();
+        logic [FRAME-1:0] first_load, second_load, first_frame, second_frame;
+        logic [7:0] first_mode, second_mode;
+        real first_residual, second_residual;
+        first_load = frame(31, 2, 4, 30, 2, 0, 0);
+        second_load = frame(31, 2, 4, 30, 1, 0, 0);
+        configure(0, 12.1, 0.0, 0.0, 121);
+        configure(1, -27.4, 0.0, 0.0, 122);
+        reset_chain();
+        write_chain(first_load, second_load);
+        clear_monitors();
+        wait_searching(search_clocks(first_load));
+
+        for (int pattern = 0; pattern < 10; pattern++) begin
+            first_mode = pattern < 8 ? 8'd1 << pattern : (pattern == 8 ? 8'h00 : 8'hff);
+            second_mode = ~first_mode;
+            write_chain(with_mode(first_load, first_mode), with_mode(second_load, second_mode));
+            if (blr_enable[1:0] !== {second_mode[1], first_mode[1]} || delay[0] !== first_mode[3:2] ||
+                delay[1] !== second_mode[3:2]) begin
+                fail($sformatf("mode %b and %b: blr_enable %b, delay %0d and %0d", first_mode, second_mode,
+                               blr_enable[1:0], delay[0], delay[1]));
+            end
+            read_chain(first_frame, second_frame);
+            check_frame("mode byte, first", first_frame, with_mode(first_load, first_mode), LOW_BITS);
+            check_frame("mode byte, second", second_frame, with_mode(second_load, second_mode), LOW_BITS);
+        end
+
+        wait_done("mode byte", 3'b011, search_clocks(first_load));
+        check_single_search("mode byte rewritten", 0, 1);
+        check_single_search("mode byte rewritten", 1, 1);
+        check_residual("mode byte rewritten", 0, 0.0, 0.0, samples_of(first_load), 1'b0, first_residual);
+        check_residual("mode byte rewritten", 1, 0.0, 0.0, samples_of(second_load), 1'b0, second_residual);
+    endtask
+
+    // gate enable needs its field and counting high once since reset
+    task automatic test_gate_rules();
+        logic [FRAME-1:0] load, gate_off, changed, forced_load;
+        load = frame(9, 2, 4, 30, 2, 0, 0);
+        gate_off = with_mode(load, 8'b0000_0100);
+        configure(0, 8.4, 0.0, 0.0, 131);
+        configure(1, -19.2, 0.0, 0.0, 132);
+
+        // first search after reset, the second channel's gate field off
+        reset_chain();
+        write_chain(load, gate_off);
+        clear_monitors();
+        wait_searching(search_clocks(load));
+        check_mode_outputs("first search", 0, 1'b0, 1'b0, 1'b0, 2'd1);
+        check_mode_outputs("first search", 1, 1'b0, 1'b0, 1'b0, 2'd1);
+        wait_done("first search", 3'b011, search_clocks(load));
+        check_mode_outputs("first done", 0, 1'b1, 1'b1, 1'b0, 2'd1);
+        check_mode_outputs("first done", 1, 1'b1, 1'b0, 1'b0, 2'd1);
+        if (gate_rise_cycle[0] != done_cycle[0]) begin
+            fail($sformatf("first done: gate_enable rose at clock %0d, done at %0d", gate_rise_cycle[0],
+                           done_cycle[0]));
+        end
+
+        // gate field set after done takes effect at the update, with no restart
+        write_chain(load, load);
+        check_mode_outputs("gate field set after done", 1, 1'b1, 1'b1, 1'b0, 2'd1);
+        if (done[1:0] !== 2'b11) fail("gate field set after done: done fell");
+
+        // a restart after done keeps the gate enabled through the new search
+        changed = change_field(load, 0);
+        write_chain(changed, changed);
+        check_restarted("restart after done", 0);
+        check_restarted("restart after done", 1);
+        clear_monitors();
+        wait_searching(search_clocks(changed));
+        check_mode_outputs("restarted search", 0, 1'b0, 1'b1, 1'b0, 2'd1);
+        check_mode_outputs("restarted search", 1, 1'b0, 1'b1, 1'b0, 2'd1);
+        wait_done("restarted search", 3'b011, search_clocks(changed));
+        check_mode_outputs("restarted done", 0, 1'b1, 1'b1, 1'b0, 2'd1);
+        check_mode_outputs("restarted done", 1, 1'b1, 1'b1, 1'b0, 2'd1);
+        if (gate_drops[0] != 0 || gate_drops[1] != 0) begin
+            fail($sformatf("restarted search: gate_enable fell %0d and %0d times", gate_drops[0], gate_drops[1]));
+        end
+
+        // only reset clears it
+        reset_chain();
+        check_mode_outputs("reset after done", 0, 1'b0, 1'b0, 1'b0, 2'd1);
+        check_mode_outputs("reset after done", 1, 1'b0, 1'b0, 1'b0, 2'd1);
+
+        // a forced code counts from the update, and its release keeps the gate enabled
+        forced_load = frame(9, 2, 4, 30, 2, 17, 1);
+        write_chain(forced_load, with_mode(forced_load, 8'b0000_0100));
+        check_mode_outputs("forced after reset", 0, 1'b1, 1'b1, 1'b0, 2'd1);
+        check_mode_outputs("forced after reset", 1, 1'b1, 1'b0, 1'b0, 2'd1);
+        if (code[0] !== 6'd17 || code[1] !== 6'd17) fail($sformatf("forced after reset: code %0d and %0d",
+                                                                   code[0], code[1]));
+        write_chain(load, load);
+        check_restarted("force released", 0);
+        check_restarted("force released", 1);
+        check_mode_outputs("force released", 0, 1'b0, 1'b1, 1'b0, 2'd1);
+        check_mode_outputs("force released", 1, 1'b0, 1'b1, 1'b0, 2'd1);
+        clear_monitors();
+        wait_done("force released", 3'b011, search_clocks(load));
+        check_single_search("force released", 0, 1);
+        check_single_search("force released", 1, 1);
+        check_mode_outputs("force released, done", 0, 1'b1, 1'b1, 1'b0, 2'd1);
+        check_mode_outputs("force released, done", 1, 1'b1, 1'b1, 1'b0, 2'd1);
+    endtask
+
+    task automatic check_unchanged(input string label, input logic [FRAME-1:0] first_load,
+                                   input logic [FRAME-1:0] second_load);
+        logic [FRAME-1:0] first_frame, second_frame;
+        if (tp[0] !== first_load[33:32] || tp[1] !== second_load[33:32]) begin
+            fail($sformatf("%s: tp %0d and %0d", label, tp[0], tp[1]));
+        end
+        read_chain(first_frame, second_frame);
+        check_frame({label, ", first"}, first_frame, first_load, LOW_BITS);
+        check_frame({label, ", second"}, second_frame, second_load, LOW_BITS);
+    endtask
+
+    // Shift runs that are not whole frames, or whole frames split by a pause, load nothing and
+    // leave the search running. A whole frame loads again at once.
+    task automatic test_partial_frames();
+        logic [FRAME-1:0] first_load, second_load, first_other, second_other, product_frame;
+        logic [SHIFT_MAX-1:0] other, ignored;
+        int lengths[7];
+        real first_residual, second_residual;
+        lengths = '{1, 20, 55, 57, 111, 113, 167};
+        first_load = with_mode(frame(31, 2, 4, 30, 2, 0, 0), 8'b1010_0111);
+        second_load = with_mode(frame(31, 2, 4, 30, 1, 0, 0), 8'b0101_1000);
+        first_other = with_mode(frame(9, 3, 5, 44, 3, 50, 1), 8'b0101_1010);
+        second_other = with_mode(frame(7, 1, 6, 52, 0, 13, 1), 8'b1010_0001);
+        other = {2{first_other, second_other}};
+        configure(0, 21.7, 0.0, 0.0, 141);
+        configure(1, -3.9, 0.0, 0.0, 142);
+        reset_chain();
+        write_chain(first_load, second_load);
+        clear_monitors();
+        wait_searching(search_clocks(first_load));
+
+        foreach (lengths[i]) begin
+            shift_bits(1'b0, other, lengths[i], 1'b0, 0, 0, ignored);
+            check_unchanged($sformatf("%0d shift clocks", lengths[i]), first_load, second_load);
+        end
+        shift_bits(1'b0, other, 2 * FRAME, 1'b0, 40, 3, ignored);
+        check_unchanged("two frames paused after 40 clocks", first_load, second_load);
+        shift_bits(1'b0, other, 2 * FRAME, 1'b0, 57, 1, ignored);
+        check_unchanged("two frames paused after 57 clocks", first_load, second_load);
+        wait_done("partial frames", 3'b011, search_clocks(first_load));
+        check_single_search("partial frames", 0, 1);
+        check_single_search("partial frames", 1, 1);
+        check_residual("partial frames", 0, 0.0, 0.0, samples_of(first_load), 1'b0, first_residual);
+        check_residual("partial frames", 1, 0.0, 0.0, samples_of(second_load), 1'b0, second_residual);
+
+        // a whole frame straight after a short one
+        shift_bits(1'b0, other, 55, 1'b0, 0, 0, ignored);
+        check_unchanged("short frame after done", first_load, second_load);
+        if (done[1:0] !== 2'b11) fail("short frame after done: done fell");
+        write_chain(first_other, second_other);
+        if (code[0] !== 6'd50 || code[1] !== 6'd13 || tp[0] !== 2'd3 || tp[1] !== 2'd0) begin
+            fail($sformatf("whole frame after a short one: code %0d and %0d, tp %0d and %0d", code[0], code[1],
+                           tp[0], tp[1]));
+        end
+        check_unchanged("whole frame after a short one", first_other, second_other);
+
+        // the product channel, alone on its port
+        reset_product();
+        shift_bits(1'b1, other, FRAME - 1, 1'b0, 0, 0, ignored);
+        shift_bits(1'b1, other, FRAME, 1'b0, 30, 2, ignored);
+        read_product(product_frame);
+        check_frame("product, partial frames", product_frame, frame(151, 8, 4, 16384, 2, 0, 0), ALL_BITS);
+        shift_bits(1'b1, other, FRAME, 1'b0, 0, 0, ignored);
+        read_product(product_frame);
+        check_frame("product, whole frame", product_frame, second_other, LOW_BITS);
+    endtask
+
+    // Each whole frame moves one channel's contents one place along the chain, so one frame
+    // leaves the first channel's settings in the second, and of three frames the last two stay.
+    task automatic test_chain_frames();
+        logic [FRAME-1:0] first_load, second_load, third_load, first_frame, second_frame;
+        logic [SHIFT_MAX-1:0] ignored;
+        first_load = with_mode(frame(9, 2, 4, 30, 1, 0, 0), 8'b0110_1001);
+        second_load = with_mode(frame(11, 1, 5, 36, 3, 0, 0), 8'b1001_0110);
+        third_load = with_mode(frame(13, 3, 3, 24, 0, 0, 0), 8'b1111_0000);
+        configure(0, -30.2, 0.0, 0.0, 151);
+        configure(1, 15.5, 0.0, 0.0, 152);
+        reset_chain();
+        write_chain(first_load, second_load);
+
+        shift_bits(1'b0, {{FRAME{1'b0}}, third_load}, FRAME, 1'b0, 0, 0, ignored);
+        read_chain(first_frame, second_frame);
+        check_frame("one frame into two channels, first", first_frame, third_load, LOW_BITS);
+        check_frame("one frame into two channels, second", second_frame, first_load, LOW_BITS);
+
+        shift_bits(1'b0, {third_load, second_load, first_load}, 3 * FRAME, 1'b0, 0, 0, ignored);
+        read_chain(first_frame, second_frame);
+        check_frame("three frames, first", first_frame, third_load, LOW_BITS);
+        check_frame("three frames, second", second_frame, second_load, LOW_BITS);
+
+        // whole frames split by a pause load twice and end as one chain frame does
+        shift_bits(1'b0, {first_load, second_load}, 2 * FRAME, 1'b0, FRAME, 2, ignored);
+        clear_monitors();
+        read_chain(first_frame, second_frame);
+        check_frame("two frames with a pause, first", first_frame, first_load, LOW_BITS);
+        check_frame("two frames with a pause, second", second_frame, second_load, LOW_BITS);
+        wait_done("chain frames", 3'b011, search_clocks(second_load));
+        check_single_search("chain frames", 0, 1);
+        check_single_search("chain frames", 1, 1);
+    endtask
+
     // straight after the load that releases force: a new search from the start wait
-    task automatic check_release(input string label, input logic [47:0] first_load,
-                                 input logic [47:0] second_load);
+    task automatic check_release(input string label, input logic [FRAME-1:0] first_load,
+                                 input logic [FRAME-1:0] second_load);
         real first_residual, second_residual;
         int released;
         released = cycles;
@@ -581,7 +922,7 @@ module trim_search_tb;
     endtask
 
     task automatic test_forced_code();
-        logic [47:0] first_load, second_load, first_frame, second_frame, first_forced, second_forced;
+        logic [FRAME-1:0] first_load, second_load, first_frame, second_frame, first_forced, second_forced;
         logic [5:0] first_found, second_found;
         real first_residual, second_residual;
         first_load = frame(9, 2, 4, 30, 2, 0, 0);
@@ -669,7 +1010,7 @@ module trim_search_tb;
 
     // noiseless, one sample a bit, over the whole range and beyond
     task automatic test_sweep();
-        logic [47:0] sweep;
+        logic [FRAME-1:0] sweep;
         real offset, first_residual, second_residual;
         int searches, earlier;
         sweep = frame(1, 1, 2, 4, 2, 0, 0);
@@ -686,7 +1027,7 @@ module trim_search_tb;
 
     // offset beyond the range on the first channel, the opposite on the second
     task automatic search_beyond(input real offset);
-        logic [47:0] sweep;
+        logic [FRAME-1:0] sweep;
         real first_residual, second_residual;
         sweep = frame(1, 1, 2, 4, 2, 0, 0);
         search_pair("beyond the range", sweep, sweep, 1'b1, offset, -offset, 0.0, 0.0, 61, 1'b1,
@@ -709,7 +1050,7 @@ module trim_search_tb;
 
     // zero in the interval and start fields counts as 1, a settling wait below 2 as 2
     task automatic test_zero_fields();
-        logic [47:0] zeros, first_frame, second_frame;
+        logic [FRAME-1:0] zeros, first_frame, second_frame;
         real first_residual, second_residual;
         zeros = frame(1, 0, 2, 0, 2, 0, 0);
         search_pair("zero fields", zeros, zeros, 1'b1, 5.3, -20.1, 0.0, 0.0, 65, 1'b1, first_residual,
@@ -728,7 +1069,7 @@ module trim_search_tb;
     endtask
 
     // every residual within its allowance, and their mean near zero
-    task automatic test_noise(input string label, input logic [47:0] settings, input real sigma,
+    task automatic test_noise(input string label, input logic [FRAME-1:0] settings, input real sigma,
                               input real hysteresis, input int runs, input int seed);
         real first_offset, second_offset, first_residual, second_residual, sum, squares, mean, deviation;
         int offset_seed, count;
@@ -759,7 +1100,7 @@ module trim_search_tb;
 
     // the product's reset values, with the shaper noise of silicon
     task automatic test_product(input real offset, input int seed);
-        logic [47:0] product_frame, product_default;
+        logic [FRAME-1:0] product_frame, product_default;
         real residual;
         int released;
         product_default = frame(151, 8, 4, 16384, 2, 0, 0);
@@ -771,6 +1112,7 @@ module trim_search_tb;
         check_timing("product", 2, product_default, released);
         check_residual("product", 2, SILICON_NOISE, 0.0, 151, 1'b1, residual);
         if (tp[2] !== 2'd2) fail($sformatf("product: tp %0d", tp[2]));
+        check_mode_outputs("product", 2, 1'b1, 1'b1, 1'b0, 2'd1);
         read_product(product_frame);
         check_frame("product", product_frame, with_found(product_default, code[2], 1'b1), ALL_BITS);
     endtask
@@ -782,6 +1124,10 @@ module trim_search_tb;
         test_rewrite();
         test_peaking_codes();
         test_forced_code();
+        test_mode_byte();
+        test_gate_rules();
+        test_partial_frames();
+        test_chain_frames();
         test_sweep();
         test_sweep_ends();
         test_zero_fields();

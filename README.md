@@ -149,31 +149,65 @@ for at least 1 ms after the supply is up.
 
 ## Search logic
 
-`rtl/trim_search.sv` holds the start-up search and the configuration
+`rtl/trim_search.sv` holds the start-up search and the 56-bit configuration
 register, whose fields, timing and loading sequence are given in the
-datasheet (`doc/datasheet.rst`). The reset values of the fields are the
-module parameters `SAMPLES`, `INTERVAL`, `SETTLE_CYCLES`, `START_CYCLES` and
-`PEAKING_CODE`. The `d_cosim` wrapper of the transistor benches
+datasheet (`doc/datasheet.rst`). The register's mode byte (bits 48:41) holds
+the gate enable, the BLR enable, the restore delay code and four reserved
+bits, and a change of it does not restart the search. Only a complete frame
+loads: the clocks with `cfg_shift` high are counted, the count clears while
+`cfg_shift` is low, and the fall of `cfg_shift` loads the fields only after
+a nonzero multiple of 56 clocks. `cfg_out` is launched on the falling edge
+of `clk` as a lock-up stage, so channels chained across a skewed clock keep
+their hold margin. The mode outputs, which will drive the pulse stretcher,
+come straight from flops:
+
+| Output | Rule |
+|---|---|
+| `counting` | `done` or force enable |
+| `gate_enable` | gate enable and settled, which is set the first time `counting` is high after reset and cleared only by `rst_n` |
+| `blr_enable` | BLR enable |
+| `delay[1:0]` | restore delay code |
+
+The reset values of the fields are the module parameters `SAMPLES`,
+`INTERVAL`, `SETTLE_CYCLES`, `START_CYCLES`, `PEAKING_CODE` and
+`DELAY_CODE`. The `d_cosim` wrapper of the transistor benches
 (`rtl/trim_search_cosim.sv`) sets 3 samples at an interval of 1, a settle of
-4, a start of 8 and a peaking code of 0, because transients carry no device
-noise and because its outputs must start low (design failure note on the
-logic's stale outputs). Its input vector is {clk, rst_n, hit, cfg_shift,
-cfg_in} and its output vector {code[5:0], half, done, tp[1:0], cfg_out}, MSB
-first.
+4, a start of 8 and peaking and delay codes of 0, because transients carry
+no device noise and because its outputs must start low (design failure note
+on the logic's stale outputs). Its vectors, MSB first, are:
+
+| Vector | Bits |
+|---|---|
+| input | clk, rst_n, hit, cfg_shift, cfg_in |
+| output | counting, gate_enable, blr_enable, delay[1:0], code[5:0], half, done, tp[1:0], cfg_out |
+
+`benches/logic.spice` bridges the mode outputs to the nodes `counting`,
+`gate_enable`, `blr_enable`, `delay1` and `delay0` behind 1 kOhm, which
+nothing in the channel uses yet. The channel bench shifts a 56-bit frame
+with the gate enabled and BLR off. The search at the reset values ends one
+clock before that frame's update restarts it, so the bench's own search is
+a restarted one, and the bench checks the mode lines before, during and
+after it.
 
 `make logic-bench` runs the search's testbench and reset test in Icarus
 (`benches/logic_bench.sh`) and prints `failures` and `unknown_outputs`. The
-testbench loads and reads back two chained channels, checks restarts, forced
-codes and `tp`, and runs searches against a behavioural comparator with
-seeded Gaussian noise and hysteresis over offsets inside and beyond the trim
-range. Offsets, noise and residuals are in units of a = I_u R_T, half a step.
-A third channel runs at the product's reset values with 21 a rms of noise,
-near the shaper's 21 mV rms. Every residual must lie within 1 a plus half the
-hysteresis plus 4 sigma sqrt(pi / 2n), the decision noise left by a majority
-of n samples of noise sigma, and the mean residual of each noisy set must lie
-within four standard errors of zero. The reset test fails on any unknown
-output after reset, also with `hit` unknown or floating ahead of the
-synchroniser.
+testbench loads and reads back two chained channels whose clocks are 100 ns
+apart, checks restarts, forced codes and `tp`, and compares the mode outputs
+with the loaded fields on every clock. It writes and reads back every bit
+of the mode byte during and after a search, follows `gate_enable` through a
+first search, a restarted search, a forced code and a reset, and shows that
+short frames, over-long frames and paused frames leave every field and the
+search alone while a whole frame straight after them loads. It runs
+searches against a behavioural comparator with seeded Gaussian noise and
+hysteresis over offsets inside and beyond the trim range. Offsets, noise
+and residuals are in units of a = I_u R_T, half a step. A third channel runs
+at the product's reset values with 21 a rms of noise, near the shaper's
+21 mV rms. Every residual must lie within 1 a plus half the hysteresis plus
+4 sigma sqrt(pi / 2n), the decision noise left by a majority of n samples of
+noise sigma, and the mean residual of each noisy set must lie within four
+standard errors of zero. The reset test fails on any unknown output after
+reset, the mode outputs included, also with `hit` unknown or floating ahead
+of the synchroniser.
 
 `make logic-flow` takes `trim_search` through the kit's stock OpenROAD flow on
 sky130hd (`flow/trim_search/`, `benches/logic_flow.sh`) to detailed routing,
@@ -182,4 +216,7 @@ ff_n40C_1v95 libraries with a 5 % derate, on parasitics extracted by OpenRCX,
 and the violations left by the router. `hit` is constrained as an
 asynchronous input (100 ns into the synchroniser, no hold check), and
 `rst_n` with an input delay, because its release is synchronous to `clk` at
-the chip level.
+the chip level. `cfg_in` is constrained as launched by the previous
+channel's falling-edge flop and `cfg_out` as taken by the next channel's
+rising-edge register, each with the neighbour's clock up to 25 ns early or
+late, so the hold figure covers the chain.
