@@ -53,14 +53,17 @@ def read_case(path, columns):
 
 
 def case_parameters(path):
-    """The name = value comment lines of a case file, as floats."""
+    """The name = value comment lines of a case file, as finite floats."""
     parameters = {}
     for number, line in enumerate(read_lines(path), start=1):
         match = PARAMETER.match(line.strip())
         if not match:
             continue
         try:
-            parameters[match.group(1)] = float(match.group(2))
+            value = float(match.group(2))
         except ValueError:
             raise ValueError(f"{path}:{number}: parameter {match.group(1)} is not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}:{number}: parameter {match.group(1)} is not finite")
+        parameters[match.group(1)] = value
     return parameters

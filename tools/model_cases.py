@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from model.physics import FANO_FACTOR, PAIR_ENERGY, electrons, fano_variance  # noqa: E402
 from model.scurve import hit_probability  # noqa: E402
-from model.spectrum import simulate_spectrum  # noqa: E402
+from model.spectrum import MN_K_ALPHA, MN_K_BETA, simulate_spectrum  # noqa: E402
 
 SEED = 2024
 ENC = 134.0
@@ -22,6 +22,18 @@ THRESHOLD_POINTS = 41
 LINES = ((4000.0, 20000), (8000.0, 20000), (10000.0, 20000))
 BIN_WIDTH = 1e-3
 SPECTRUM_RANGE = (0.05, 0.55)
+
+# an Fe-55 source: Mn K-alpha and K-beta 1.36 sigma apart at 120 e
+FE55_ENC = 120.0
+FE55_COUNTS = 20000
+FE55_RATIO = 0.1
+FE55_RANGE = (0.12, 0.40)
+
+# one line on a flat background of 20 counts a bin
+BACKGROUND_ENC = 95.0
+BACKGROUND_LINE = (8000.0, 10000)
+BACKGROUND_DENSITY = 20000.0
+BACKGROUND_RANGE = (0.22, 0.45)
 
 
 def preamble(seed, parameters):
@@ -71,6 +83,59 @@ def spectrum(seed):
     return lines
 
 
+def binned(lines, enc, span, seed, background=0.0):
+    count = round((span[1] - span[0]) / BIN_WIDTH)
+    edges = span[0] + BIN_WIDTH * np.arange(count + 1)
+    return edges, simulate_spectrum(lines, GAIN, enc, edges, seed, background=background)
+
+
+def spectrum_rows(edges, counts):
+    return ["low_v,high_v,counts"] + [f"{low:.4f},{high:.4f},{value}"
+                                      for low, high, value in zip(edges[:-1], edges[1:], counts)]
+
+
+def fe55(seed):
+    """Mn K-alpha and K-beta at 10:1, close enough that each widens and shifts the other."""
+    lines = ((MN_K_ALPHA, FE55_COUNTS), (MN_K_BETA, round(FE55_RATIO * FE55_COUNTS)))
+    edges, counts = binned(lines, FE55_ENC, FE55_RANGE, seed)
+    parameters = {
+        "enc_electrons": FE55_ENC,
+        "gain_volts_per_electron": GAIN,
+        "fano_factor": FANO_FACTOR,
+        "pair_energy_ev": PAIR_ENERGY,
+        "line_ev": MN_K_ALPHA,
+        "companion_ev": MN_K_BETA,
+        "companion_ratio": FE55_RATIO,
+        "line_counts": FE55_COUNTS,
+    }
+    return preamble(seed, parameters) + spectrum_rows(edges, counts)
+
+
+def on_background(seed):
+    """One line on a flat background."""
+    edges, counts = binned((BACKGROUND_LINE,), BACKGROUND_ENC, BACKGROUND_RANGE, seed, BACKGROUND_DENSITY)
+    parameters = {
+        "enc_electrons": BACKGROUND_ENC,
+        "gain_volts_per_electron": GAIN,
+        "fano_factor": FANO_FACTOR,
+        "pair_energy_ev": PAIR_ENERGY,
+        "line_ev": BACKGROUND_LINE[0],
+        "line_counts": BACKGROUND_LINE[1],
+        "background_per_volt": BACKGROUND_DENSITY,
+    }
+    return preamble(seed, parameters) + spectrum_rows(edges, counts)
+
+
+def garbled(seed):
+    """The Fe-55 case with a parameter and a count made non-finite, which every reader must refuse."""
+    lines = fe55(seed)
+    lines.insert(1, "# a parameter and a count are not finite on purpose")
+    lines = [line.replace(f"enc_electrons = {FE55_ENC!r}", "enc_electrons = nan") for line in lines]
+    row = lines.index("low_v,high_v,counts") + 100
+    lines[row] = lines[row].rsplit(",", 1)[0] + ",inf"
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?",
@@ -83,6 +148,9 @@ def main():
         "scan_0kev.csv": scan(0.0, SEED),
         "scan_8kev.csv": scan(8000.0, SEED + 1),
         "spectrum.csv": spectrum(SEED + 2),
+        "spectrum_fe55.csv": fe55(SEED + 3),
+        "spectrum_background.csv": on_background(SEED + 4),
+        "spectrum_garbled.csv": garbled(SEED + 3),
     }
     for name, lines in files.items():
         path = os.path.join(arguments.folder, name)

@@ -11,7 +11,8 @@ from model.physics import electrons, fano_variance
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")
 CASES = os.path.join(ROOT, "tests", "cases", "model")
-CASE_FILES = ("scan_0kev.csv", "scan_8kev.csv", "spectrum.csv")
+CASE_FILES = ("scan_0kev.csv", "scan_8kev.csv", "spectrum.csv", "spectrum_fe55.csv", "spectrum_background.csv",
+              "spectrum_garbled.csv")
 SCAN = ["threshold_v", "hits", "trials"]
 SPECTRUM = ["low_v", "high_v", "counts"]
 
@@ -50,6 +51,8 @@ class Reader(unittest.TestCase):
             "no rows": "threshold_v,hits,trials\n",
             "empty": "# only a comment\n",
             "parameter": "# enc_electrons = lots\nthreshold_v,hits,trials\n0.0,10,1000\n",
+            "parameter nan": "# enc_electrons = nan\nthreshold_v,hits,trials\n0.0,10,1000\n",
+            "parameter inf": "# enc_electrons = -inf\nthreshold_v,hits,trials\n0.0,10,1000\n",
         }
         for name, text in texts.items():
             with self.subTest(name), self.assertRaises(ValueError):
@@ -164,6 +167,96 @@ class SpectrumCase(unittest.TestCase):
         self.assertAlmostEqual(line.gain / self.truth["gain_volts_per_electron"], 1.0, delta=2e-3)
         self.assertAlmostEqual(line.offset, 0.0, delta=1e-3)
         self.assertAlmostEqual(fits[0].area / self.truth["counts_4000_ev"], 1.0, delta=0.04)
+
+
+def read_spectrum(name):
+    path = os.path.join(CASES, name)
+    table = cases.read_case(path, SPECTRUM)
+    return spectrum.bin_edges(table["low_v"], table["high_v"]), table["counts"], cases.case_parameters(path)
+
+
+def enc_error(fit, gain, enc):
+    """Standard error of the ENC that a line's fitted width gives."""
+    width = fit.sigma / gain
+    return width / enc * width * fit.sigma_error / fit.sigma
+
+
+class Fe55Case(unittest.TestCase):
+    """Mn K-alpha with its K-beta at 10:1 and 120 e, 1.36 sigma apart.
+
+    The K-alpha line holds 20000 counts, so its width is known to about 0.55 %
+    (0.7 e) and its centroid to 0.053 %. Without the companion the centroid
+    reads 1 % high (19 standard errors) and the ENC 129 e.
+    """
+
+    WINDOW = (0.16, 0.34)
+
+    @classmethod
+    def setUpClass(cls):
+        cls.edges, cls.counts, cls.truth = read_spectrum("spectrum_fe55.csv")
+        cls.gain = cls.truth["gain_volts_per_electron"]
+        cls.centre = cls.gain * float(electrons(cls.truth["line_ev"]))
+        cls.companion = spectrum.Companion(cls.truth["line_ev"], cls.truth["companion_ev"],
+                                           cls.truth["companion_ratio"])
+
+    def test_line_with_its_companion(self):
+        fit = spectrum.fit_line(self.edges, self.counts, self.WINDOW, companion=self.companion)
+        enc = spectrum.enc_from_line(fit, self.gain, self.truth["line_ev"])
+        error = enc_error(fit, self.gain, enc)
+        self.assertLess(fit.sigma_error / fit.sigma, 0.007)
+        self.assertLess(fit.centroid_error / fit.centroid, 7e-4)
+        self.assertAlmostEqual(enc, self.truth["enc_electrons"], delta=4 * error)
+        self.assertAlmostEqual(fit.centroid, self.centre, delta=4 * fit.centroid_error)
+        self.assertAlmostEqual(fit.area / self.truth["line_counts"], 1.0, delta=0.04)
+
+    def test_without_the_companion_the_line_reads_high(self):
+        fit = spectrum.fit_line(self.edges, self.counts, self.WINDOW)
+        self.assertGreater(fit.centroid - self.centre, 10 * fit.centroid_error)
+        enc = spectrum.enc_from_line(fit, self.gain, self.truth["line_ev"])
+        self.assertGreater(enc - self.truth["enc_electrons"], 4 * enc_error(fit, self.gain, enc))
+
+
+class BackgroundCase(unittest.TestCase):
+    """One 8 keV line of 10000 counts at 95 e on a flat background of 20 counts a 1 mV bin.
+
+    The fit gives the width to about 1 % (1.2 e) and the background to 2 %.
+    Without the background the line reads more than twice as wide.
+    """
+
+    @classmethod
+    def setUpClass(cls):
+        cls.edges, cls.counts, cls.truth = read_spectrum("spectrum_background.csv")
+        cls.gain = cls.truth["gain_volts_per_electron"]
+        cls.window = (cls.edges[0] + 0.01, cls.edges[-1] - 0.01)
+
+    def test_line_and_background(self):
+        fit = spectrum.fit_line(self.edges, self.counts, self.window, background=True)
+        enc = spectrum.enc_from_line(fit, self.gain, self.truth["line_ev"])
+        self.assertLess(fit.sigma_error / fit.sigma, 0.015)
+        self.assertLess(fit.background_error / fit.background, 0.03)
+        self.assertAlmostEqual(enc, self.truth["enc_electrons"], delta=4 * enc_error(fit, self.gain, enc))
+        self.assertAlmostEqual(fit.background, self.truth["background_per_volt"], delta=4 * fit.background_error)
+        self.assertAlmostEqual(fit.centroid, self.gain * float(electrons(self.truth["line_ev"])),
+                               delta=4 * fit.centroid_error)
+
+    def test_without_background_the_line_reads_wide(self):
+        fit = spectrum.fit_line(self.edges, self.counts, self.window)
+        self.assertGreater(spectrum.enc_from_line(fit, self.gain, self.truth["line_ev"]),
+                           2 * self.truth["enc_electrons"])
+
+
+class GarbledCase(unittest.TestCase):
+    """The Fe-55 case with a non-finite parameter and a non-finite count: each reader refuses it."""
+
+    PATH = os.path.join(CASES, "spectrum_garbled.csv")
+
+    def test_counts_refused(self):
+        with self.assertRaises(ValueError):
+            cases.read_case(self.PATH, SPECTRUM)
+
+    def test_parameters_refused(self):
+        with self.assertRaises(ValueError):
+            cases.case_parameters(self.PATH)
 
 
 if __name__ == "__main__":
