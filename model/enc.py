@@ -78,6 +78,15 @@ def integrate(frequency, density):
     return float(np.sum(0.5 * (weighted[1:] + weighted[:-1]) * steps))
 
 
+def referred_current_noise(frequency, transfer, output_noise):
+    """An output density referred to the input as a parallel current, S_i = S_out (2 pi f)^2 / |T|^2 (A^2/Hz)."""
+    frequency, transfer = check_grid(frequency, transfer)
+    if np.any(transfer <= 0.0):
+        raise ValueError("transfer must not vanish where an output density is referred to the input")
+    density = density_on_grid(output_noise, frequency, "output noise")
+    return density * (2.0 * math.pi * frequency / transfer) ** 2
+
+
 def electrons_rms(noise_power, peak_gain):
     """ENC = sqrt(v^2) / (q G) in electrons, for an output noise power v^2 (V^2) and G in V/C."""
     return math.sqrt(noise_power) / (ELEMENTARY_CHARGE * peak_gain)
@@ -99,20 +108,25 @@ def check_grid(frequency, transfer):
     return frequency, transfer
 
 
-def check_tails(frequency, density, name):
-    """Refuse a term whose f S(f) is not small at both ends of the grid, since the integral would be cut."""
+def check_tails(frequency, density, name, reference=None, upper=True):
+    """Refuse a term whose f S(f) is not small at both ends of the grid, since the integral would be cut.
+
+    The ends are judged against the peak of f S(f) of the reference density, the
+    term's own unless another is given. With upper False the upper end is not judged.
+    """
     weighted = frequency * density
-    peak = np.max(weighted)
-    if not np.isfinite(peak):
+    peak = np.max(frequency * (density if reference is None else reference))
+    if not (np.isfinite(peak) and np.all(np.isfinite(weighted))):
         raise ValueError(f"{name}: output noise is not finite")
     if peak <= 0.0:
         return
+    whose = "its" if reference is None else "the whole output's"
     if weighted[0] > TAIL_LIMIT * peak:
         raise ValueError(f"{name}: grid starts too high, f S(f) at {frequency[0]:g} Hz is "
-                         f"{weighted[0] / peak:.2g} of its peak")
-    if weighted[-1] > TAIL_LIMIT * peak:
+                         f"{weighted[0] / peak:.2g} of {whose} peak")
+    if upper and weighted[-1] > TAIL_LIMIT * peak:
         raise ValueError(f"{name}: grid ends too low, f S(f) at {frequency[-1]:g} Hz is "
-                         f"{weighted[-1] / peak:.2g} of its peak")
+                         f"{weighted[-1] / peak:.2g} of {whose} peak")
 
 
 def check_positive(value, name):
@@ -134,15 +148,18 @@ def density_on_grid(value, frequency, name):
 # ENC of the channel
 
 def enc_terms(frequency, transfer, peak_gain, capacitance,
-              current_noise=None, voltage_noise=None, flicker=None):
+              current_noise=None, voltage_noise=None, flicker=None, measured=()):
     """ENC of every input noise term through the measured charge transfer, and their root sum of squares.
 
     frequency (Hz, log-spaced) and transfer |T(f)| (V/C) come from an AC analysis,
     peak_gain G (V/C) from a transient and capacitance C_T (F). The dicts map a
     term's name to S_i (A^2/Hz), S_v (V^2/Hz) or A_f (V^2), one-sided. Each term
     gives ENC^2 = integral of S_out df / (q G)^2. The grid needs about 20 points a
-    decade and must reach where f S_out(f) has fallen under TAIL_LIMIT of its peak
-    at both ends, or ValueError is raised.
+    decade and must reach, at both ends, where f S_out(f) of every term has fallen
+    under TAIL_LIMIT of the peak of f S_out(f) of all terms together, or
+    ValueError is raised. Terms named in measured were simulated on this grid, and
+    the grid's upper end bounds them exactly as it bounds the transistors' .noise
+    that they are compared with, so only their lower end is judged.
     """
     frequency, transfer = check_grid(frequency, transfer)
     check_positive(peak_gain, "peak_gain")
@@ -155,13 +172,17 @@ def enc_terms(frequency, transfer, peak_gain, capacitance,
     }
     sources = {"parallel": current_noise, "series": voltage_noise, "flicker": flicker}
 
+    densities = {kind: {name: output(density_on_grid(value, frequency, name))
+                        for name, value in (sources[kind] or {}).items()}
+                 for kind, output in outputs.items()}
+    whole = sum((density for kind in densities.values() for density in kind.values()), np.zeros_like(frequency))
+
     results = {}
     squares = 0.0
-    for kind, output in outputs.items():
+    for kind, terms in densities.items():
         results[kind] = {}
-        for name, value in (sources[kind] or {}).items():
-            density = output(density_on_grid(value, frequency, name))
-            check_tails(frequency, density, f"{kind} term {name}")
+        for name, density in terms.items():
+            check_tails(frequency, density, f"{kind} term {name}", whole, upper=name not in measured)
             enc = electrons_rms(integrate(frequency, density), peak_gain)
             results[kind][name] = enc
             squares += enc ** 2

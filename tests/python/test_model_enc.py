@@ -128,6 +128,41 @@ class Terms(unittest.TestCase):
         complex_ = enc.enc_terms(FREQUENCY, self.transfer * phase, self.peak, CAPACITANCE, voltage_noise={"M1": 1e-18})
         self.assertAlmostEqual(real.total, complex_.total, places=9)
 
+    def test_output_noise_referred_to_the_input(self):
+        # a parallel current's output density referred back is that current
+        output = enc.parallel_output_noise(FREQUENCY, self.transfer, enc.shot_noise(1e-9))
+        referred = enc.referred_current_noise(FREQUENCY, self.transfer, output)
+        np.testing.assert_allclose(referred, enc.shot_noise(1e-9), rtol=1e-12)
+
+        # any output density then gives its own integral over the peak
+        band = 1e-12 / (1.0 + (FREQUENCY / 3e5) ** 2) ** 2
+        result = enc.enc_terms(FREQUENCY, self.transfer, self.peak, CAPACITANCE,
+                               current_noise={"shaper": enc.referred_current_noise(FREQUENCY, self.transfer, band)})
+        direct = math.sqrt(enc.integrate(FREQUENCY, band)) / (ELEMENTARY_CHARGE * self.peak)
+        self.assertAlmostEqual(result.parallel["shaper"] / direct, 1.0, places=9)
+        # the integral of 1 / (1 + x^2)^2 is pi / 4, so 1e-12 V^2/Hz to 300 kHz gives 0.485 mV rms
+        expected = math.sqrt(1e-12 * math.pi / 4 * 3e5) / (ELEMENTARY_CHARGE * self.peak)
+        self.assertAlmostEqual(direct / expected, 1.0, delta=1e-4)
+
+    def test_tails_judged_against_the_whole_output(self):
+        # a white floor at the output, a fifth of the allowed tail next to the strip's shot noise
+        strip = enc.parallel_output_noise(FREQUENCY, self.transfer, enc.shot_noise(1e-9))
+        floor = np.full(FREQUENCY.size, 0.2 * enc.TAIL_LIMIT * np.max(FREQUENCY * strip) / FREQUENCY[-1])
+        referred = enc.referred_current_noise(FREQUENCY, self.transfer, floor)
+        both = enc.enc_terms(FREQUENCY, self.transfer, self.peak, CAPACITANCE,
+                             current_noise={"strip": enc.shot_noise(1e-9), "floor": referred})
+        self.assertLess(both.parallel["floor"], 0.1 * both.parallel["strip"])
+        with self.assertRaises(ValueError):
+            enc.enc_terms(FREQUENCY, self.transfer, self.peak, CAPACITANCE, current_noise={"floor": referred})
+
+        # a term measured on the grid keeps the grid's upper end, but its lower end is still judged
+        alone = enc.enc_terms(FREQUENCY, self.transfer, self.peak, CAPACITANCE, current_noise={"floor": referred},
+                              measured=("floor",))
+        self.assertAlmostEqual(alone.total, both.parallel["floor"], places=9)
+        with self.assertRaises(ValueError):
+            enc.enc_terms(FREQUENCY[40:], self.transfer[40:], self.peak, CAPACITANCE,
+                          current_noise={"floor": enc.shot_noise(1e-9)}, measured=("floor",))
+
     def test_integration_matches_closed_integral(self):
         # integral of x^2 / (1 + x^2)^3 dx is pi / 16
         x = 2 * math.pi * FREQUENCY * TIME_CONSTANT
@@ -176,6 +211,16 @@ class Garbled(unittest.TestCase):
             self.call(current_noise={"strip": -1e-28})
         with self.assertRaises(ValueError):
             self.call(current_noise={"strip": np.ones(3)})
+
+    def test_referral_refuses_a_vanishing_or_short_transfer(self):
+        transfer = self.transfer.copy()
+        transfer[5] = 0.0
+        with self.assertRaises(ValueError):
+            enc.referred_current_noise(FREQUENCY, transfer, 1e-12)
+        with self.assertRaises(ValueError):
+            enc.referred_current_noise(FREQUENCY, self.transfer, np.ones(3))
+        with self.assertRaises(ValueError):
+            enc.referred_current_noise(FREQUENCY, self.transfer, -1e-12)
 
     def test_coefficients_refuse_a_bad_peaking_time(self):
         with self.assertRaises(ValueError):
