@@ -148,8 +148,11 @@ the model bench's terms.
 The parallel terms dominate, as they must at 1 nA: the strip and the
 feedback stack give 127 e at tt together, and the input device 28 e. The
 feedback stack carries the strip's leakage and the clamps' net leakage,
-1.001 nA at tt, with a small-signal resistance of 4.2 GOhm (4.8 GOhm at
-ss_hot). Its noise, read from the stack alone at the channel's operating
+1.001 nA at tt. Seen from the output, where its source sits, its
+small-signal resistance is 34.1 MOhm at tt and 39.4 MOhm at ss_hot (model
+bench at 2087854), about n U_T / I, and with C_f it sets the CSA's return
+(1.7 us predicted, 2.0 us on the transistors at tt; Noise and error model,
+section Feedback resistance and the CSA's return). Its noise, read from the stack alone at the channel's operating
 point, is 0.89 times 2qI where it is white (300 Hz to 30 kHz), rises at low
 frequency with the devices' flicker noise and above 100 kHz where the
 capacitance of the stack's inner nodes shorts each device's share. Through
