@@ -20,6 +20,9 @@ cib_disc ib_disc 0 1p
 iib_dac ib_dac 0 10u
 rib_dac ib_dac 0 100meg
 cib_dac ib_dac 0 1p
+iib_stretch ib_stretch 0 10u
+rib_stretch ib_stretch 0 100meg
+cib_stretch ib_stretch 0 1p
 
 * baseline reference behind 100 ohm
 vvbl vbl_source 0 1.0
@@ -36,5 +39,6 @@ cshot shot 0 1
 vcal cal_source 0 0
 rcal cal_source cal 1k
 
-xchannel pad cal vbl vthr tp0 tp1 rst d0 d1 d2 d3 d4 d5 half hit
-+ ib_csa ib_shaper ib_disc ib_dac vdd 0 channel
+xchannel pad cal vbl vthr tp0 tp1 rst d0 d1 d2 d3 d4 d5 half
++ counting gate_enable blr_enable delay0 delay1 hit
++ ib_csa ib_shaper ib_disc ib_dac ib_stretch vdd 0 channel

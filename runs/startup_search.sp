@@ -27,6 +27,9 @@ cib_disc ib_disc 0 1p
 iib_dac ib_dac 0 pwl 0 0 10u 10u
 rib_dac ib_dac 0 100meg
 cib_dac ib_dac 0 1p
+iib_stretch ib_stretch 0 pwl 0 0 10u 10u
+rib_stretch ib_stretch 0 100meg
+cib_stretch ib_stretch 0 1p
 
 * strip and its leakage
 cstrip pad 0 1.5p
@@ -40,8 +43,9 @@ rtp0 tp0 0 1k
 rcal cal 0 1k
 chit hit 0 5f
 
-xchannel pad cal vbl vthr tp0 tp1 rst d0 d1 d2 d3 d4 d5 half hit
-+ ib_csa ib_shaper ib_disc ib_dac vdd 0 channel
+xchannel pad cal vbl vthr tp0 tp1 rst d0 d1 d2 d3 d4 d5 half
++ counting gate_enable blr_enable delay0 delay1 hit
++ ib_csa ib_shaper ib_disc ib_dac ib_stretch vdd 0 channel
 
 .control
 set num_threads=1
