@@ -443,7 +443,7 @@ def shaper_block(netlist, copies_current):
 BACK_END = """.subckt model_back_end out in vgf vinr tp0 tp1 rst cal ib_csa ib_shaper ib_disc ib_dac vbl vthr
 + d0 d1 d2 d3 d4 d5 half vdd vss
 xcsa in out cal vgf replica rst ib_csa vdd vss csa
-xshaper out vgf vinr vbl tp0 tp1 rst sh ib_shaper vdd vss shaper_block
+xshaper out vgf vinr vbl tp0 tp1 rst vss vss sh ib_shaper vdd vss shaper_block
 xdac sh vthr inp inn d0 d1 d2 d3 d4 d5 half vbl ib_dac vdd vss trim_dac
 xdisc inp inn hit ib_disc vdd vss discriminator
 cw_sh sh vss 30f

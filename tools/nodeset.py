@@ -30,6 +30,8 @@ CORNERS = (("tt", "tt", 1.8, 27), ("ss", "ss", 1.71, -10), ("ff", "ff", 1.89, 85
 # a fresh solve drops guesses in this order: the committed set, the other processes' sets, none
 RSHUNTS = ("", "rshunt=1e13", "rshunt=1e12")
 CODES = (0, 32)
+MODE_NETS = {"xchannel.gate", "xchannel.blr"} | {f"xchannel.xshaper.{net}" for net in
+                                                ("blrb", "blrh", "parkb", "parkh", "parks")}
 # nodes that move less than this between the two trim codes get one guess
 SAME = 0.002
 
@@ -58,8 +60,10 @@ def guesses(text):
         match = re.match(r"\s*(\S+) = (\S+)$", line)
         # nets of the channel and of its cells only: nodes inside a device have other names
         # in an extracted cell, and a guess for a missing hierarchical node stops ngspice
-        # the stretcher's logic nodes settle on their own and are left out
+        # the stretcher's logic and the shaper's mode controls settle on their own; a guess for
+        # them stopped the operating point of a mismatch sample from converging
         if match and "#" not in match[1] and not match[1].startswith("xchannel.xstretch.") \
+                and match[1] not in MODE_NETS \
                 and (re.fullmatch(r"xchannel\.(\w+\.)?\w+", match[1]) or match[1] == "pad"):
             values[match[1]] = float(match[2])
     return values
