@@ -14,7 +14,13 @@ calculation and single-device runs, and R13 to R16 come from that review. C1
 to C5 are cases from a second reading of the plan against the specification.
 L1 to L5 come from a review of the configuration register, the benches that
 load it and the model, made against the specification and the changed plan
-only, with short Icarus and ngspice runs. A
+only, with short Icarus and ngspice runs. T1 to T5 come from a review of the
+plan for count rate and modes, made with hand calculation and small pulse
+models, and U1 to U7 from a review of the channel as it met the
+specification, with short runs at tt. V1 to V7 come from a review of the
+count-rate plan as it was to be built (the stretcher's rules, the restore
+switches, the register byte), against the specification and that plan only,
+by hand calculation and numpy models, with no transistor run. A
 finding is closed when the run in the last column shows it fixed; "open" in
 that column means the fix or the covering run does not exist yet.
 
@@ -440,3 +446,177 @@ that column means the fix or the covering run does not exist yet.
      - a misleading figure
      - Sign corrected; C_T is 2.381 pF at tt.
      - model bench at tt
+   * - T1
+     - Active feedback discharge reverses a switched half of Cf that also
+       holds the gate servo's 150 mV drop, which moves ``out`` by about
+       157 mV at 1 nA and saturates both shaper stages after every reset.
+     - breaks both goals of that mode
+     - The switched half holds no DC: its output-side plate follows a copy
+       of ``out`` shifted up by the drop.
+     - open: the mode is not built (pending list)
+   * - T2
+     - A restore of stage 2 alone leaves stage 1's tail, which comes back
+       as a second bump after the release; with the discharge mode the
+       overshoot also sits in stage 1. 4 keV hits 1 us apart were counted
+       10 to 13 times in 20.
+     - breaks the restore's goal and the discharge mode's burst goal
+     - The restore resets both stages and ends before the next hit. The
+       burst goal is stated at 1.5 us spacing.
+     - mode bench at every corner (``tot_blr_us`` 0.81 to 0.97 us,
+       ``residue_mv``); stability bench, both stages in the restore state;
+       the burst is open with the discharge mode
+   * - T3
+     - A search at 0 nA and then a step to 1 nA: the restore lifts ``sh``
+       above the threshold, it falls back 0.35 us after the release, and a
+       restore after every crossing cycles at about 530 kHz with the holder
+       gated nearly all the time.
+     - locks the restore mode with no recovery
+     - The gate and the restore re-arm only after ``hit`` has been low for
+       about 1 us outside a restore, and a gate is at most 8 us long.
+     - mode bench at every corner (``stuck_edges`` 2, ``stuck_gate_pct``
+       under 0.01); the planted fault of the bypassed quiet timer (9
+       edges at tt); ``make runs-leakage-blr`` (doc/runs.rst)
+   * - T4
+     - A slew-limited holder tight enough for 5 mV at 100 kHz rectifies the
+       21 mV rms of noise at ``sh`` and settles 7 to 13 mV toward the
+       threshold at zero rate. A noiseless transient shows nothing.
+     - breaks the 5 mV rate row and the trimmed offset in silicon
+     - The holder stays linear and is gated; the rate model carries the
+       holder with noise of the shaper's spectrum.
+     - rate model bench at every corner (``level_gate_mv``,
+       ``level_blr_mv``)
+   * - T5
+     - A search under beam at 100 kHz with a linear holder trims to a level
+       lifted by 47 to 59 mV, and hits bias the majority by about 12 mV
+       even with the level held.
+     - breaks the trimmed offset and the count
+     - The datasheet requires the beam off during every search. The plan
+       also held the holder through a search restarted after a ``done``;
+       V2 showed that this breaks retrims without beam, so no search holds
+       the holder.
+     - ``make runs-search-beam`` (doc/runs.rst) records a search restarted
+       under beam
+   * - U1
+     - The model printed the feedback stack's drain-side resistance, 4.2
+       GOhm at 1 nA, as the feedback resistance. The resistance that sets
+       the CSA's decay is the one seen from ``out``, about 34 MOhm.
+     - a wrong figure in the model and the design note
+     - The model gives the resistance seen from ``out`` and the decay it
+       predicts beside the decay measured on the transistors.
+     - model bench at tt and ss_hot (34.1 MOhm, 1.71 us predicted against
+       2.00 us measured at tt; the model leaves out that ``vgf`` follows
+       ``out`` by about 36 % during the return)
+   * - U2
+     - The model left out the CSA sink, the shaper, the pole-zero copies and
+       the bias chain, 32 e in quadrature: 3 % of the ENC at 1 nA but 12 %
+       at 0.1 nA.
+     - the model's agreement at low leakage
+     - Those terms come from block simulations at the corner.
+     - model bench, own rows at 5 % (0.01 % and 0.13 % at tt, 0.08 % and
+       0.24 % at ss_hot, at 1 nA and 0.1 nA)
+   * - U3
+     - The line fit had no background and no neighbouring line; an
+       Fe-55-like spectrum read 0.35 to 0.9 % high in the centroid, and
+       ``case_parameters`` took ``nan``.
+     - misleading fits of real spectra
+     - A flat background and an optional second line of known energy and
+       ratio; non-finite parameters are refused.
+     - model tests on spectra in ``tests/cases/model`` (two lines at 120 e,
+       a line on a background, a garbled file)
+   * - U4
+     - The linear holder averages the pulses: a 200 kHz train lifted the
+       level between pulses by 46 mV in 800 us, and the nominal hit stays
+       over threshold for 2.37 us.
+     - the count rate
+     - The count-rate plan (T1 to T5, V1 to V7): a gated holder and the
+       restore.
+     - rate bench and rate model bench at every corner
+   * - U5
+     - The pole-zero fault was caught only by the ENC row, while it fails
+       the shaper peak outright.
+     - a fault that names a weak row
+     - The fault names the shaper peak row.
+     - planted fault ``pole_zero_bus_width``
+   * - U6
+     - Chained registers had 0.215 ns of hold margin with no clock skew, and
+       any fall of ``cfg_shift`` loaded whatever the register held.
+     - a chain of channels with clock skew; loading of short frames
+     - ``cfg_out`` is launched on the falling edge of ``clk``, and only a
+       nonzero multiple of 56 shift clocks loads.
+     - logic bench (short, paused and chained frames, the first channel's
+       clock 100 ns ahead of the second); logic flow with 25 ns of skew on
+       the chain ports (224.8 ns of hold at the chain's input)
+   * - U7
+     - The CSA's layout script is a small router, the filter bank takes
+       318 of its 555 um with nothing under it, and no drawn wire joins the
+       pad to the CSA.
+     - the drawing of the whole channel
+     - Redraw by set coordinates with the whole channel.
+     - open: the layout of the whole channel is not built (pending list)
+   * - V1
+     - With all of Cs parked on ``vbl`` during a restore, stage 1 is closed
+       by Rs alone into the summing node's 5.55 pF: -2 to 8 degrees of
+       phase margin, and the signal charge left on ``sum`` comes back after
+       the release as 31 to 69 mV at ``sh``.
+     - breaks the stability row in the restore state and the restore's
+       purpose
+     - One of the five units of Cs stays between ``out1`` and ``sum``, so
+       the loop keeps a capacitive feedback, and the charge decays through
+       Rs with 0.1 us during the 0.4 us restore. Stage 2 follows ``vbl``
+       through a 930 kOhm resistor, so C2 sets its loop above the band.
+       What the restore leaves is the pole-zero network's tail, which
+       stage 2 shows as a bump away from the threshold.
+     - stability bench, restore state (stage 1 67.9 to 71.2 degrees,
+       stage 2 65.3 to 82.5 degrees); mode bench (``residue_mv`` 4.6 to
+       23.6 mV for 10 keV, on the far side of the baseline)
+   * - V2
+     - Holding the holder through a restarted search integrates its own
+       offset for 3.6 ms (8.4 mV rms left with a 1 ms holder), freezes
+       the current that a new peaking code changes (0.41 to 0.85 V at
+       ``sh`` at ss_cold), and ignores the leakage change that a retrim
+       corrects (18.6 mV per 10 pA).
+     - breaks the trimmed offset of every reconfigured or retrimmed part
+     - The gate acts only while the channel counts (gate enable and
+       ``counting`` and the gate latch), so no search holds the holder; a
+       search needs the beam off.
+     - channel bench at every corner (a search restarted with the gate
+       enabled); ``make runs-search-beam``
+   * - V3
+     - A threshold scan within about 2 sigma of the noise with the gate on:
+       gates start at noise crossings, the holder sees only one side of the
+       noise, and the level moves 2 to 14 mV toward the threshold.
+     - biased S-curves from forced-code scans
+     - Noise scans run with the gate and the restore off; the datasheet
+       says so.
+     - open: no run; the datasheet gives the rule
+   * - V4
+     - A rate bench that predicts edges from fixed windows of the measured
+       time over threshold disagrees with a correct channel on most seeded
+       trains (pile-up below threshold, hits lost in a restore).
+     - false count errors
+     - The rate bench predicts every edge from the superposed single-hit
+       waveforms through the stretcher's rules with the measured timer
+       values.
+     - rate bench at every corner, with the tests of its event model
+   * - V5
+     - In silicon a tail crosses the threshold at 90 to 116 mV/us against
+       21 mV rms of noise, and 2 to 5 % of hits give two edges of ``hit``.
+       Noiseless transients count them once.
+     - a count 2.5 to 5 % high at 1 nA
+     - Count the gate latch's set, which needs the quiet time, or add
+       hysteresis on the release edge only.
+     - open: not built (pending list)
+   * - V6
+     - The bench's logic resets the delay code to 0, so a deck that relies
+       on the reset value runs the restore at 0.3 us.
+     - the restore row judged at the wrong code
+     - The mode and rate decks set delay code 1 on sources, and the channel
+       bench loads it, and the mode bench prints the delay it measured.
+     - mode bench (``restore_delay_us`` 0.68 to 0.87 us)
+   * - V7
+     - If every complete frame restarted the search, each read-back would
+       clear ``done`` and restart every channel.
+     - a read-back that restarts searches, maybe under beam
+     - Only a change of a search field restarts the search.
+     - logic bench (mode bits written and read back during and after a
+       search without a restart)

@@ -3,6 +3,7 @@ leakage step, search at one strip leakage, then a step to another and the trimme
 .param ileak_step=1n
 .param search_release=1u
 .include runs/fixture_leakage.spice
+.param forced_modes = 0
 .include runs/logic_window.spice
 
 * the strip leakage steps 0.7 ms after the search, as when the sensor bias comes up late

@@ -25,10 +25,25 @@ asearch [clk_d rst_n_d hit_d cfg_shift_d cfg_in_d]
 
 abridge_out [counting_d gate_enable_d blr_enable_d delay1_d delay0_d
 + d5_d d4_d d3_d d2_d d1_d d0_d half_d done_d tp1_d tp0_d cfg_out_d]
-+ [counting gate_enable blr_enable delay1 delay0
++ [counting_logic gate_enable_logic blr_enable_logic delay1_logic delay0_logic
 + d5_source d4_source d3_source d2_source d1_source d0_source half_source done
 + tp1_logic tp0_logic cfg_out] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
+
+* mode lines from the logic, or from the deck's sources where it sets forced_modes to 1: the
+* restore enabled with delay code 1 and the gate enabled, as after a register load
+rcounting counting_logic counting 1k
+rgate_enable gate_enable_logic gate_enable {1k + 1e12 * forced_modes}
+rblr_enable blr_enable_logic blr_enable {1k + 1e12 * forced_modes}
+rdelay1 delay1_logic delay1 {1k + 1e12 * forced_modes}
+rdelay0 delay0_logic delay0 {1k + 1e12 * forced_modes}
+vgate_force gate_force 0 {vdd}
+rgate_force gate_force gate_enable {1k + 1e12 * (1 - forced_modes)}
+vblr_force blr_force 0 {vdd}
+rblr_force blr_force blr_enable {1k + 1e12 * (1 - forced_modes)}
+rdelay1_force delay1 0 {1k + 1e12 * (1 - forced_modes)}
+vdelay0_force delay0_force 0 {vdd}
+rdelay0_force delay0_force delay0 {1k + 1e12 * (1 - forced_modes)}
 
 * the search holds every code line low at the operating point
 .param nodeset_code = 0

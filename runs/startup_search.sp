@@ -3,6 +3,7 @@ startup then search, supply ramp from a discharged channel, rst for 1 ms, the se
 * rst_n rises with the fall of rst; the search starts 16384 cycles (8.192 ms) later
 .param search_release={1m + (16384 - 8) * 500n}
 .include spice/channel.spice
+.param forced_modes = 0
 .include runs/logic_window.spice
 
 * supply and references ramp together over 10 us from zero
