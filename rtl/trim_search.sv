@@ -56,7 +56,7 @@ module trim_search #(
     logic whole;
     logic update, restart, held;
     logic [48:0] settings, settings_next;
-    logic settled, settled_next, counting_next;
+    logic counting_next;
 
     state_t state, state_next;
     logic hit_meta, hit_sync;
@@ -131,17 +131,15 @@ module trim_search #(
     // The mode outputs feed the asynchronous pulse stretcher, so each comes straight from a
     // flop. An OR of done and force enable could glitch low where one falls as the other rises.
     assign counting_next = done_next || settings_next[40];
-    assign settled_next = settled || counting_next;
 
+    // The gate acts only while the channel counts, so no search holds the baseline holder.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            settled <= 1'b0;
             counting <= 1'b0;
             gate_enable <= 1'b0;
         end else begin
-            settled <= settled_next;
             counting <= counting_next;
-            gate_enable <= settings_next[41] && settled_next;
+            gate_enable <= settings_next[41] && counting_next;
         end
     end
 

@@ -36,7 +36,6 @@ module trim_search_tb;
     // been high since reset
     logic [2:0][7:0] mode_expected = {3{MODE_DEFAULT}};
     logic [2:0] forced_expected = '0;
-    logic [2:0] settled_expected = '0;
     logic [2:0] was_reset = '0;
     int mode_errors = 0;
     int gate_rise_cycle[3];
@@ -152,8 +151,7 @@ module trim_search_tb;
         logic counting_expected, gate_expected;
         mode = mode_expected[channel];
         counting_expected = done[channel] || forced_expected[channel];
-        settled_expected[channel] = settled_expected[channel] || counting_expected;
-        gate_expected = mode[0] && settled_expected[channel];
+        gate_expected = mode[0] && counting_expected;
         if (counting[channel] !== counting_expected || gate_enable[channel] !== gate_expected ||
             blr_enable[channel] !== mode[1] || delay[channel] !== mode[3:2]) begin
             if (mode_errors < 20) begin
@@ -404,7 +402,6 @@ module trim_search_tb;
         for (int i = 0; i < 2; i++) begin
             mode_expected[i] = MODE_DEFAULT;
             forced_expected[i] = 1'b0;
-            settled_expected[i] = 1'b0;
             was_reset[i] = 1'b1;
         end
         repeat (2) @(negedge clk);
@@ -417,7 +414,6 @@ module trim_search_tb;
         product_rst_n = 1'b0;
         mode_expected[2] = MODE_DEFAULT;
         forced_expected[2] = 1'b0;
-        settled_expected[2] = 1'b0;
         was_reset[2] = 1'b1;
         repeat (2) @(negedge clk);
         product_rst_n = 1'b1;
@@ -761,15 +757,15 @@ module trim_search_tb;
         check_mode_outputs("gate field set after done", 1, 1'b1, 1'b1, 1'b0, 2'd1);
         if (done[1:0] !== 2'b11) fail("gate field set after done: done fell");
 
-        // a restart after done keeps the gate enabled through the new search
+        // a restart after done drops the gate enable through the new search
         changed = change_field(load, 0);
         write_chain(changed, changed);
         check_restarted("restart after done", 0);
         check_restarted("restart after done", 1);
         clear_monitors();
         wait_searching(search_clocks(changed));
-        check_mode_outputs("restarted search", 0, 1'b0, 1'b1, 1'b0, 2'd1);
-        check_mode_outputs("restarted search", 1, 1'b0, 1'b1, 1'b0, 2'd1);
+        check_mode_outputs("restarted search", 0, 1'b0, 1'b0, 1'b0, 2'd1);
+        check_mode_outputs("restarted search", 1, 1'b0, 1'b0, 1'b0, 2'd1);
         wait_done("restarted search", 3'b011, search_clocks(changed));
         check_mode_outputs("restarted done", 0, 1'b1, 1'b1, 1'b0, 2'd1);
         check_mode_outputs("restarted done", 1, 1'b1, 1'b1, 1'b0, 2'd1);
@@ -782,7 +778,7 @@ module trim_search_tb;
         check_mode_outputs("reset after done", 0, 1'b0, 1'b0, 1'b0, 2'd1);
         check_mode_outputs("reset after done", 1, 1'b0, 1'b0, 1'b0, 2'd1);
 
-        // a forced code counts from the update, and its release keeps the gate enabled
+        // a forced code counts from the update, and its release drops the gate enable until done
         forced_load = frame(9, 2, 4, 30, 2, 17, 1);
         write_chain(forced_load, with_mode(forced_load, 8'b0000_0100));
         check_mode_outputs("forced after reset", 0, 1'b1, 1'b1, 1'b0, 2'd1);
@@ -792,8 +788,8 @@ module trim_search_tb;
         write_chain(load, load);
         check_restarted("force released", 0);
         check_restarted("force released", 1);
-        check_mode_outputs("force released", 0, 1'b0, 1'b1, 1'b0, 2'd1);
-        check_mode_outputs("force released", 1, 1'b0, 1'b1, 1'b0, 2'd1);
+        check_mode_outputs("force released", 0, 1'b0, 1'b0, 1'b0, 2'd1);
+        check_mode_outputs("force released", 1, 1'b0, 1'b0, 1'b0, 2'd1);
         clear_monitors();
         wait_done("force released", 3'b011, search_clocks(load));
         check_single_search("force released", 0, 1);
