@@ -10,6 +10,7 @@ DATASHEET := doc/datasheet
 
 .PHONY: all netlists logic logic-bench logic-flow layouts pictures datasheet-plots test test-logic test-python channel signoff clean
 .PHONY: runs runs-leakage runs-startup-mismatch runs-pz-mismatch runs-crossings runs-trim100
+.PHONY: runs-rate-long runs-leakage-blr runs-search-beam
 
 all: netlists logic layouts
 
@@ -99,7 +100,8 @@ run_sim = mkdir -p $(dir $(1)) && /usr/bin/time -f '%U %S %e' -o $(1).cpu \
 # $(call tree,FOLDER): the commit that a run simulates, and whether the tree differed from it
 tree = mkdir -p $(1) && { git log -1 --format='%h %cs' && git status --porcelain --untracked-files=no | head -1; } > $(1)/tree.txt
 
-runs: runs-crossings runs-pz-mismatch runs-leakage runs-trim100 runs-startup-mismatch
+runs: runs-crossings runs-pz-mismatch runs-leakage runs-trim100 runs-startup-mismatch runs-rate-long runs-leakage-blr \
+	runs-search-beam
 
 runs-leakage: all
 	rm -rf $(RUNS)/leakage
@@ -140,3 +142,24 @@ runs-trim100: all
 	$(call tree,$(RUNS)/trim100)
 	$(call run_sim,$(RUNS)/trim100/tt,trim --corner tt --samples $(TRIM_SAMPLES))
 	python3 runs/summary.py trim100 $(RUNS)/trim100
+
+# 5 ms of nominal hits at 100 kHz with the gate on, against the rate model's level
+runs-rate-long: all
+	rm -rf $(RUNS)/rate_long
+	$(call tree,$(RUNS)/rate_long)
+	$(call run_sim,$(RUNS)/rate_long/tt,rate_long --corner tt)
+	cat $(RUNS)/rate_long/tt.log
+
+# a search at 0 nA, then a step to 1 nA with the gate and the restore on
+runs-leakage-blr: all
+	rm -rf $(RUNS)/leakage_blr
+	$(call tree,$(RUNS)/leakage_blr)
+	$(call run_sim,$(RUNS)/leakage_blr/all,leakage_step_blr --corner $(subst $(space),$(comma),$(RUN_CORNERS)) --at ileak=0)
+	cat $(RUNS)/leakage_blr/all.log
+
+# a search restarted with the gate enabled while 100 kHz of hits arrive
+runs-search-beam: all
+	rm -rf $(RUNS)/search_beam
+	$(call tree,$(RUNS)/search_beam)
+	$(call run_sim,$(RUNS)/search_beam/tt,search_under_beam --corner tt)
+	cat $(RUNS)/search_beam/tt.log
