@@ -13,7 +13,9 @@ discriminator compares the shaper output with the threshold ``vthr``. A
 6-bit current-steering trim DAC at the discriminator input removes the
 channel's offset, and the code is found at start-up by a binary search in
 the logic block ``trim_search``, which also holds the channel's
-configuration.
+configuration. For high count rates a pulse stretcher gates the baseline
+holder while a pulse is present, and in the baseline restorer (BLR) mode
+resets both shaper stages shortly after each crossing of the threshold.
 
 Block diagram
 -------------
@@ -22,13 +24,15 @@ Block diagram
 
    strip -- input_pad -- csa -- out --> shaper -- sh --> trim_dac -- inp/inn --> discriminator -- hit
    1.5 pF, 1 nA         ^ cal, rst     ^ vbl, tp[1:0], rst   ^ vthr, code[5:0], half          |
-                        Cf 53 fF, Mf, gate servo             +------ trim_search <------------+
-                                                                     clk, rst_n, cfg_shift, cfg_in, cfg_out
+                        Cf 53 fF, Mf,  ^ gate, blr           +------ trim_search <------------+
+                        gate servo     +---- pulse_stretcher <--- hit, counting, gate_enable,
+                                                                   blr_enable, delay[1:0]
+                                       clk, rst_n, cfg_shift, cfg_in, cfg_out -> trim_search
 
 The input pad and the CSA are drawn (figure 8), and every electrical figure
 below that involves them comes from their extracted netlist (capacitance
-only), with the shaper, the trim DAC and the discriminator on their
-transistor schematics.
+only), with the shaper, the trim DAC, the discriminator and the pulse
+stretcher on their transistor schematics.
 
 Pins
 ----
@@ -66,11 +70,15 @@ The analog channel (SPICE subcircuit ``channel``):
    * - ``d0`` to ``d5``, ``half``
      - digital in
      - trim code and half step, from ``trim_search``
+   * - ``counting``, ``gate_enable``, ``blr_enable``, ``delay0``,
+       ``delay1``
+     - digital in
+     - mode lines of the pulse stretcher, from ``trim_search``
    * - ``hit``
      - digital out
      - discriminator output, high while the shaper output lies below the
        threshold
-   * - ``ib_csa``, ``ib_shaper``, ``ib_disc``, ``ib_dac``
+   * - ``ib_csa``, ``ib_shaper``, ``ib_disc``, ``ib_dac``, ``ib_stretch``
      - bias
      - 10 uA each, sunk by the chip's bias block
    * - ``vdd``, ``vss``
@@ -110,13 +118,16 @@ The logic (SystemVerilog module ``trim_search``):
    * - ``tp[1:0]``
      - out
      - to ``tp1`` and ``tp0`` of the channel
+   * - ``counting``, ``gate_enable``, ``blr_enable``, ``delay[1:0]``
+     - out
+     - to the mode lines of the channel (see Configuration register)
 
 Operation
 ---------
 
 At power-up ``rst`` is held high for at least 1 ms after the supply is up,
 and ``rst_n`` is low. The controller then releases ``rst_n``, shifts the
-configuration of every channel of the chain in (48 clocks a channel) while
+configuration of every channel of the chain in (56 clocks a channel) while
 ``rst`` is still high, and releases ``rst`` between 20 us and 3 ms after the
 last shift clock. A new peaking code changes the DC current in the first
 shaper stage's resistor, which only the baseline holder's fast mode returns
@@ -131,7 +142,12 @@ keeps each bit while most samples are low. After six bits it drops ``half``,
 holds the code and raises ``done``, 11.8 ms after the update at the reset
 values. During the search ``vthr`` must equal ``vbl``. Afterwards the
 threshold is set below the baseline, 90 mV for the benches' hits of 4 keV
-and more.
+and more. Every search must run with the beam off, because hits during a
+search bias its majority and lift the baseline that it trims against
+(a search restarted under 100 kHz of hits is recorded in the long runs).
+A threshold scan within about 2 sigma of the noise must run with the gate
+and BLR off (bits 41 and 42 clear), because gates started by noise
+crossings pull the level toward the threshold.
 
 Configuration register
 ----------------------
@@ -199,8 +215,7 @@ its neighbour held.
    * - 41
      - gate enable
      - 1
-     - Holder gating, drives ``gate_enable`` once the channel has counted
-       since reset.
+     - Holder gating, drives ``gate_enable`` while the channel counts.
    * - 42
      - BLR enable
      - 0
@@ -247,20 +262,15 @@ asynchronous and would take a glitch for a gate.
    * - ``counting``
      - ``done`` or bit 40
    * - ``gate_enable``
-     - bit 41 and settled, where settled is set on the first clock with
-       ``counting`` high after reset and is cleared only by ``rst_n``
+     - bit 41 and ``counting``
    * - ``blr_enable``
      - bit 42
    * - ``delay[1:0]``
      - bits 44:43
 
-The first search after reset therefore runs with the baseline holder free,
-so that it settles. A search restarted after ``done`` runs with
-``gate_enable`` high, which holds the holder's integrator until the new
-``done``, because its level was set under the gate. Threshold scans with a
-forced code are gated hit by hit. Every search must run with the beam off,
-because hits during a search bias its majority and move the baseline that
-it trims against.
+No search therefore holds the baseline holder, which must follow a new
+peaking code or a changed leakage before a retrim. Threshold scans with a
+forced code are gated hit by hit.
 
 Electrical characteristics
 --------------------------

@@ -137,11 +137,12 @@ operating-point guesses in `spice/channel.nodeset` that every bench includes.
 |---|---|
 | input_pad | pad vdd vss |
 | csa | in out cal vgf vinr rst ib vdd vss |
-| shaper | in vgf vinr vbl tp0 tp1 rst out ib vdd vss |
+| shaper | in vgf vinr vbl tp0 tp1 rst gate blr out ib vdd vss |
 | trim_dac | sh vthr inp inn d0 d1 d2 d3 d4 d5 half vbl ib vdd vss |
 | discriminator | inp inn hit ib vdd vss |
-| channel | pad cal vbl vthr tp0 tp1 rst d0 d1 d2 d3 d4 d5 half hit ib_csa ib_shaper ib_disc ib_dac vdd vss |
-| trim_search | clk rst_n hit cfg_shift cfg_in cfg_out code[5:0] half done tp[1:0] |
+| pulse_stretcher | hit counting gate_enable blr_enable delay0 delay1 gate blr ib vdd vss |
+| channel | pad cal vbl vthr tp0 tp1 rst d0 d1 d2 d3 d4 d5 half counting gate_enable blr_enable delay0 delay1 hit ib_csa ib_shaper ib_disc ib_dac ib_stretch vdd vss |
+| trim_search | clk rst_n hit cfg_shift cfg_in cfg_out code[5:0] half done tp[1:0] counting gate_enable blr_enable delay[1:0] |
 
 Each `ib` is a 10 uA reference that the chip's bias block sinks out of the cell.
 `vbl` (1.00 V) and `vthr` come from references behind 100 Ohm. `rst` is high
@@ -158,13 +159,13 @@ loads: the clocks with `cfg_shift` high are counted, the count clears while
 `cfg_shift` is low, and the fall of `cfg_shift` loads the fields only after
 a nonzero multiple of 56 clocks. `cfg_out` is launched on the falling edge
 of `clk` as a lock-up stage, so channels chained across a skewed clock keep
-their hold margin. The mode outputs, which will drive the pulse stretcher,
-come straight from flops:
+their hold margin. The mode outputs, which drive the pulse stretcher, come
+straight from flops:
 
 | Output | Rule |
 |---|---|
 | `counting` | `done` or force enable |
-| `gate_enable` | gate enable and settled, which is set the first time `counting` is high after reset and cleared only by `rst_n` |
+| `gate_enable` | gate enable and `counting`, so no search holds the baseline holder |
 | `blr_enable` | BLR enable |
 | `delay[1:0]` | restore delay code |
 
@@ -181,13 +182,12 @@ on the logic's stale outputs). Its vectors, MSB first, are:
 | input | clk, rst_n, hit, cfg_shift, cfg_in |
 | output | counting, gate_enable, blr_enable, delay[1:0], code[5:0], half, done, tp[1:0], cfg_out |
 
-`benches/logic.spice` bridges the mode outputs to the nodes `counting`,
-`gate_enable`, `blr_enable`, `delay1` and `delay0` behind 1 kOhm, which
-nothing in the channel uses yet. The channel bench shifts a 56-bit frame
-with the gate enabled and BLR off. The search at the reset values ends one
-clock before that frame's update restarts it, so the bench's own search is
-a restarted one, and the bench checks the mode lines before, during and
-after it.
+`benches/logic.spice` bridges the mode outputs to the channel's mode lines
+`counting`, `gate_enable`, `blr_enable`, `delay1` and `delay0` behind
+1 kOhm. The channel bench shifts a 56-bit frame with the gate enabled and
+BLR off. The search at the reset values ends one clock before that frame's
+update restarts it, so the bench's own search is a restarted one, and the
+bench checks the mode lines before, during and after it.
 
 `make logic-bench` runs the search's testbench and reset test in Icarus
 (`benches/logic_bench.sh`) and prints `failures` and `unknown_outputs`. The
@@ -195,7 +195,8 @@ testbench loads and reads back two chained channels whose clocks are 100 ns
 apart, checks restarts, forced codes and `tp`, and compares the mode outputs
 with the loaded fields on every clock. It writes and reads back every bit
 of the mode byte during and after a search, follows `gate_enable` through a
-first search, a restarted search, a forced code and a reset, and shows that
+first search, a restarted search (low while it runs), a forced code and a
+reset, and shows that
 short frames, over-long frames and paused frames leave every field and the
 search alone while a whole frame straight after them loads. It runs
 searches against a behavioural comparator with seeded Gaussian noise and
