@@ -486,8 +486,8 @@ Curves
 .. figure:: datasheet/enc_leakage.png
 
    Figure 2. ENC against strip leakage at tt. The model curve scales the
-   strip and feedback terms with the leakage; the gap at 0.1 nA is the
-   terms that the model leaves out.
+   strip, feedback and pole-zero copy terms with the leakage and keeps the
+   rest; the points are the transistors' ENC at 1 nA and 0.1 nA.
 
 .. figure:: datasheet/enc_peaking.png
 

@@ -36,7 +36,8 @@ NOMINAL_LEAKAGE = 1e-9
 LOW_LEAKAGE = 1e-10
 LEAKAGE_AXIS = (1e-11, 2e-9)
 FEEDBACK_CURRENT_TOLERANCE = 0.05
-ENC_SUM_TOLERANCE = 0.1
+# the leakage scaling against the model's own run at 0.1 nA
+LOW_LEAKAGE_TOLERANCE = 0.03
 
 SILICON_CHANNELS = 2000
 SILICON_SEED = 1
@@ -52,7 +53,7 @@ LINE_STYLES = ("-", "--", "-.", ":")
 
 SCURVE_FIGURES = tuple(f"scurve_{energy}kev_{kind}_mv" for energy in LINES_KEV for kind in ("mid", "sigma"))
 POSITIVE_FIGURES = ("enc_model_e", "gain_uv_per_e", "untrimmed_sigma_mv") + SCURVE_FIGURES
-MODEL_FIGURES = ("enc_strip_e", "enc_feedback_e", "enc_clamps_e", "enc_input_white_e", "enc_input_flicker_e",
+MODEL_FIGURES = ("enc_strip_e", "enc_feedback_e", "enc_copies_e", "enc_low_model_e",
                  "feedback_current_na", "clamp_leakage_pa", "silicon_trimmed_rms_mv") + POSITIVE_FIGURES
 PEAKING_FIGURES = tuple(pattern.format(code) for code in PEAKING_CODES
                         for pattern in ("peaking_code{}_us", "enc_code{}_model_e", "enc_code{}_transistors_e"))
@@ -235,21 +236,27 @@ def read_pulse_shapes(run):
 
 
 def enc_against_leakage(leakage, figures):
-    """Model ENC (e rms) at a strip leakage (A), with the parallel terms scaled from their 1 nA values."""
+    """Model ENC (e rms) at a strip leakage (A): the strip, feedback and pole-zero copy terms scale
+    with the square root of the current they carry, and the rest of the 1 nA total stays."""
     clamps = 1e-12 * figures["clamp_leakage_pa"]
-    strip = figures["enc_strip_e"] * np.sqrt(leakage / NOMINAL_LEAKAGE)
+    scale = np.sqrt(leakage / NOMINAL_LEAKAGE)
+    strip = figures["enc_strip_e"] * scale
     feedback = figures["enc_feedback_e"] * np.sqrt((leakage + clamps) / (NOMINAL_LEAKAGE + clamps))
-    fixed = sum(figures[name] ** 2 for name in ("enc_clamps_e", "enc_input_white_e", "enc_input_flicker_e"))
-    return np.sqrt(strip ** 2 + feedback ** 2 + fixed)
+    copies = figures["enc_copies_e"] * scale
+    fixed = figures["enc_model_e"] ** 2 - sum(figures[name] ** 2
+                                              for name in ("enc_strip_e", "enc_feedback_e", "enc_copies_e"))
+    if fixed < 0:
+        raise InputError("the leakage terms add up to more than enc_model_e")
+    return np.sqrt(strip ** 2 + feedback ** 2 + copies ** 2 + fixed)
 
 
 def read_enc_leakage(run):
     path = model_log(run, "tt")
     figures = read_model_figures(run)
-    nominal = float(enc_against_leakage(NOMINAL_LEAKAGE, figures))
-    if abs(nominal - figures["enc_model_e"]) > ENC_SUM_TOLERANCE:
-        raise InputError(f"{path}: the ENC terms add up to {nominal:.2f} e, not enc_model_e = "
-                         f"{figures['enc_model_e']:.2f} e, so a term is missing")
+    low = float(enc_against_leakage(LOW_LEAKAGE, figures))
+    if abs(low / figures["enc_low_model_e"] - 1.0) > LOW_LEAKAGE_TOLERANCE:
+        raise InputError(f"{path}: the scaled terms give {low:.2f} e at 0.1 nA, the model's own run "
+                         f"{figures['enc_low_model_e']:.2f} e")
 
     # the scaling holds only while the feedback carries the strip's and clamps' leakage alone
     feedback = 1e-9 * figures["feedback_current_na"]

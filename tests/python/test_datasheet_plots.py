@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 import tempfile
@@ -90,10 +91,21 @@ class Parsing(unittest.TestCase):
 class Leakage(unittest.TestCase):
 
     def test_terms_scale_with_leakage(self):
-        figures = {"enc_strip_e": 80.0, "enc_feedback_e": 60.0, "enc_clamps_e": 0.0, "enc_input_white_e": 0.0,
-                   "enc_input_flicker_e": 0.0, "clamp_leakage_pa": 0.0}
+        figures = {"enc_strip_e": 80.0, "enc_feedback_e": 60.0, "enc_copies_e": 0.0, "enc_model_e": 100.0,
+                   "clamp_leakage_pa": 0.0}
         self.assertAlmostEqual(datasheet_plots.enc_against_leakage(1e-9, figures), 100.0)
         self.assertAlmostEqual(datasheet_plots.enc_against_leakage(0.25e-9, figures), 50.0)
+
+    def test_fixed_terms_stay(self):
+        figures = {"enc_strip_e": 60.0, "enc_feedback_e": 0.0, "enc_copies_e": 0.0, "enc_model_e": 100.0,
+                   "clamp_leakage_pa": 0.0}
+        self.assertAlmostEqual(datasheet_plots.enc_against_leakage(0.25e-9, figures), math.sqrt(30.0 ** 2 + 80.0 ** 2))
+
+    def test_terms_beyond_the_total_fail(self):
+        figures = {"enc_strip_e": 80.0, "enc_feedback_e": 80.0, "enc_copies_e": 0.0, "enc_model_e": 100.0,
+                   "clamp_leakage_pa": 0.0}
+        with self.assertRaises(datasheet_plots.InputError):
+            datasheet_plots.enc_against_leakage(1e-9, figures)
 
 
 if __name__ == "__main__":
