@@ -100,10 +100,13 @@ search starts 8.192 ms later (``half`` rises at 9.19 ms).
 CPU time below is user and system time of the whole ``signoff sim`` with
 every ngspice run in it, on the 8-core machine while other runs shared it.
 
-Every run below was made on the same circuit: from commit bce6053 on, the
-cells, the layouts and the channel netlist changed only in their comments, and
-the benches in the search clock of ``benches/logic.spice``, which the trim
-and channel benches use (same trimmed offsets to 0.002 mV on two samples).
+The runs up to the trim over 100 samples were made on the same circuit: from
+commit bce6053 on, the cells, the layouts and the channel netlist changed
+only in their comments, and the benches in the search clock of
+``benches/logic.spice``, which the trim and channel benches use (same
+trimmed offsets to 0.002 mV on two samples). That circuit had no pulse
+stretcher and no restore switches. The runs of the section Count rate and
+modes were made after both were added.
 
 Leakage range
 -------------
@@ -484,6 +487,120 @@ side. The step is a resistor
 ratio times ``vbl``, so its spread comes from the converter's offset on its
 0.25 V, the mirrors that copy I_u into the units, and R_ref against R_T. The
 case is listed in ``signoff/pending``.
+
+Count rate and modes
+--------------------
+
+Three runs cover what the rate rows cannot reach in CI: the steady state of
+the baseline holder under 100 kHz of hits, a baseline pushed under the
+threshold by a late leakage step in restore mode (design review, T3), and a
+search restarted under beam (T5, V2). They use the benches below, with the
+mode lines of ``benches/modes.spice`` (gate on, restore off, delay code 1)
+or, where the search runs through ``runs/logic_window.spice``, the forced
+mode lines that it takes when the deck sets ``forced_modes`` (gate and
+restore on, delay code 1).
+
+.. list-table:: Benches added for count rate and modes
+   :header-rows: 1
+
+   * - Bench
+     - File
+     - What it does
+   * - ``rate_long``
+     - ``runs/rate_long.sp``
+     - 511 hits of 2200 electrons, Poisson at a mean of 100 kHz from
+       20 us to 5.02 ms (``runs/rate_long_train.py``, seed 1), with the
+       gate on, threshold 90 mV below the baseline, trim code 32, peaking
+       code 2. ``runs/rate_long.py`` reads the level between pulses: the
+       shaper output 50 ns before each hit that follows a gap of at least
+       6 us, against the level before the train.
+   * - ``leakage_step_blr``
+     - ``runs/leakage_step_blr.sp``
+     - The search at 0 nA, the threshold 90 mV below the baseline after it,
+       gate and restore on, a step of the strip leakage to 1 nA in 1 us at
+       0.7 ms, then hits of 4, 8 and 10 keV at 8.8 ms. It counts the rising
+       edges of ``hit`` after the step, the time until the baseline stays
+       within 2 mV of its final level, and the gate's share of the first
+       and the last millisecond before the hits.
+   * - ``search_under_beam``
+     - ``runs/search_under_beam.sp``
+     - The channel bench's logic and register frame: a first search at the
+       reset values before any hit, then the train of ``rate_long`` from
+       30.7 us, the threshold back at the baseline from 99.5 us and a frame
+       shifted in from 100.25 us that restarts the search at 130 us with
+       the gate enabled. It prints both found codes and the gate's share
+       during the restarted search.
+
+Leakage step in restore mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make runs-leakage-blr``, first run at commit 903a8c0 with the decks committed in
+efac718 (2026-12-22), 20.0 min of CPU::
+
+    signoff sim runs/runs.toml leakage_step_blr --corner tt,ss_cold,ss_hot,ff_hot --at ileak=0 -j 2
+
+.. list-table:: Search at 0 nA, then a step to 1 nA with gate and restore on
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - rising edges of ``hit`` after the step
+     - 2
+     - 2
+     - 2
+     - 2
+   * - baseline back within 2 mV (ms after the step)
+     - 4.85
+     - 5.76
+     - 6.52
+     - 3.74
+   * - baseline shift across the step (mV)
+     - 0.05
+     - 0.27
+     - 1.15
+     - -0.02
+   * - gate's share of the first ms after the step (%)
+     - 0.73
+     - 0.75
+     - 1.25
+     - 0.77
+   * - gate's share of the last ms before the hits (%)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - test hits counted (of 3)
+     - 3
+     - 3
+     - 3
+     - 3
+
+The step drives the shaper output far under the threshold. The first
+crossing starts one gate and one restore, the output falls back under the
+threshold after the release, and the second edge starts nothing, because
+``hit`` has not been low for the quiet time. The gate ends after its 8 us
+maximum, the holder sees the whole error and brings the baseline back in
+3.7 to 6.5 ms, and the restore mode then counts every test hit. The
+restores do not cycle at any corner (T3).
+
+Search under beam
+~~~~~~~~~~~~~~~~~
+
+``make runs-search-beam``, first run at the same tree as the leakage step,
+4.5 min of CPU::
+
+    signoff sim runs/runs.toml search_under_beam --corner tt
+
+The first search, with no hit, found code 30. The search restarted while
+100 kHz of nominal hits arrived found code 19, 11 steps (21.5 mV) lower,
+because every hit holds ``hit`` high for 2.4 us and the bench's search takes
+only 3 samples a bit. The gate stayed low through the restarted search
+(share 0.00004 %), as it must (V2). The run fails the trimmed offset by a
+wide margin, which is why the datasheet requires the beam off during every
+search.
 
 Open items
 ----------
