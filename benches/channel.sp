@@ -35,7 +35,7 @@ let supply = @vdd[dc]
 * peaking code, no forced code, gate enabled, BLR off, delay code 1. Each bit is set up at a
 * falling clock edge, 1.75 us + k 0.5 us, and taken at the next rising one. The search at the
 * reset values ends at 29 us, one clock before the update at 30 us, so the update restarts a
-* finished search and the gate stays enabled through the new one. The start wait differs from
+* finished search, and the gate enable falls through the new one. The start wait differs from
 * the reset value of 8, so that the update restarts the search at every corner, also where the
 * peaking code stays at the reset value of the bench's logic (0).
 let frame = vector(56) * 0
@@ -99,18 +99,18 @@ if tp_code ne peaking_code
   quit 1
 end
 
-* mode lines: counting after each search, the gate enabled from the first done, BLR off and
-* delay code 1 from the update
+* mode lines: counting and the gate enable after each search, BLR off, and delay code 1 from
+* the update
 let wrong_lines = 0
 foreach line counting gate_enable blr_enable delay1 delay0
   meas tran level find v($line) at=20u
   let wrong_lines = wrong_lines + (level gt supply / 2)
 end
-foreach line counting blr_enable delay1
+foreach line counting gate_enable blr_enable delay1
   meas tran level find v($line) at=40u
   let wrong_lines = wrong_lines + (level gt supply / 2)
 end
-foreach line gate_enable delay0
+foreach line delay0
   meas tran level find v($line) at=40u
   let wrong_lines = wrong_lines + (level lt supply / 2)
 end
