@@ -1,0 +1,51 @@
+count rate, three isolated hits and a seeded Poisson train of 4, 8 and 10 keV hits, gate or restore mode
+.param ileak=1n
+.param blr_mode = 0
+.csparam blr_mode = {blr_mode}
+.include benches/fixture.spice
+.param gate_on = 1
+.include benches/modes.spice
+
+* threshold 90 mV below the baseline, trim code 32, reset low, peaking code chosen below
+vvthr vthr_source 0 0.91
+rvthr vthr_source vthr 100
+vtp1 tp1_source 0 {vdd}
+rtp1 tp1_source tp1 1k
+vtp0 tp0_source 0 0
+rtp0 tp0_source tp0 1k
+vrst rst_source 0 0
+rrst rst_source rst 1k
+.param nodeset_code = 32
+vd5 d5_source 0 {vdd}
+rd5 d5_source d5 1k
+vd4 d4 0 0
+vd3 d3 0 0
+vd2 d2 0 0
+vd1 d1 0 0
+vd0 d0 0 0
+vhalf half 0 0
+chit hit 0 5f
+
+* the hits, from tools/rate_train.py; the first lies after the peaking code's short runs
+.include benches/rate_train.spice
+
+.include benches/peaking_code.spice
+
+.save v(xchannel.sh) v(hit) v(xchannel.gate) v(xchannel.blr)
+
+.control
+set num_threads=1
+let supply = @vdd[dc]
+
+* In the restore mode the isolated hits run once more with the restore off, because the
+* event model needs their whole pulses and the restore cuts them.
+if blr_mode > 0.5
+  tran 5n $&isolated_end 0 20n
+  wrdata rate_isolated.txt v(xchannel.sh) v(hit) v(xchannel.gate) v(xchannel.blr)
+  alter vblr_enable dc = $&supply
+end
+
+tran 5n $&train_end 0 20n
+wrdata rate_wave.txt v(xchannel.sh) v(hit) v(xchannel.gate) v(xchannel.blr)
+.endc
+.end

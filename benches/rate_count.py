@@ -1,0 +1,213 @@
+#!/usr/bin/env python3
+"""Counts the rate bench's hits edge for edge against the event model of the channel."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+
+from benchlib import MeasurementError, command_main  # noqa: E402
+from model import cases, rate  # noqa: E402
+
+COLUMNS = ["time_s", "energy_ev", "electrons", "isolated"]
+SIGNALS = ("sh", "hit", "gate", "blr")
+STEP = 5e-9
+BEFORE = 1e-6
+SHAPE_LENGTH = 14e-6
+
+# a measured edge belongs to a predicted one within this time
+TOLERANCE = 0.2e-6
+
+
+def read_train(path):
+    try:
+        table = cases.read_case(path, COLUMNS)
+    except ValueError as error:
+        raise MeasurementError(f"hit train: {error}") from None
+    times = table["time_s"]
+    if np.any(np.diff(times) <= 0.0):
+        raise MeasurementError(f"{path}: arrival times do not rise")
+    if not np.any(table["isolated"] == 1):
+        raise MeasurementError(f"{path}: no isolated hits")
+    return table
+
+
+def read_waves(path):
+    """wrdata columns, time and value for each of sh, hit, gate and blr."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{os.path.basename(path)} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{os.path.basename(path)} is not numeric: {error}") from None
+    if data.shape[1] != 2 * len(SIGNALS) or data.shape[0] < 100 or not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{os.path.basename(path)} has {data.shape} values, not finite pairs of {len(SIGNALS)}")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0.0) or any(not np.array_equal(time, data[:, 2 * k]) for k in range(len(SIGNALS))):
+        raise MeasurementError(f"{os.path.basename(path)} has no common rising time column")
+    keep = np.concatenate([[True], np.diff(time) > 0.0])
+    return {"time": time[keep], **{name: data[keep, 2 * k + 1] for k, name in enumerate(SIGNALS)}}
+
+
+def crossings(time, signal, level):
+    """Times at which a signal rises and falls through a level, interpolated."""
+    above = signal > level
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+
+    def when(index):
+        share = (level - signal[index]) / (signal[index + 1] - signal[index])
+        return time[index] + share * (time[index + 1] - time[index])
+
+    return when(rises), when(falls)
+
+
+def between(values, low, high):
+    return values[(values >= low) & (values < high)]
+
+
+def one_edge(values, low, high, what):
+    found = between(values, low, high)
+    if found.size != 1:
+        raise MeasurementError(f"{what} between {low * 1e6:.3f} and {high * 1e6:.3f} us: {found.size} edges, expected one")
+    return float(found[0])
+
+
+class Isolated:
+    """What the isolated hits of one waveform file show: pulses, levels, edges of hit, gate and blr."""
+
+    def __init__(self, waves, arrivals, supply):
+        self.waves = waves
+        self.arrivals = arrivals
+        time = waves["time"]
+        self.hit_rises, self.hit_falls = crossings(time, waves["hit"], supply / 2)
+        self.gate_rises, self.gate_falls = crossings(time, waves["gate"], supply / 2)
+        self.blr_rises, self.blr_falls = crossings(time, waves["blr"], supply / 2)
+        grid = np.arange(0.0, SHAPE_LENGTH, STEP)
+        self.shapes, self.trips, self.releases, self.rises, self.falls = [], [], [], [], []
+        for arrival in arrivals:
+            if arrival - BEFORE < time[0] or arrival + SHAPE_LENGTH > time[-1]:
+                raise MeasurementError(f"the waveform does not cover the isolated hit at {arrival * 1e6:.3f} us")
+            before = np.arange(arrival - BEFORE, arrival, STEP)
+            base = float(np.mean(np.interp(before, time, waves["sh"])))
+            self.shapes.append(base - np.interp(arrival + grid, time, waves["sh"]))
+            rise = one_edge(self.hit_rises, arrival, arrival + SHAPE_LENGTH, "hit rises")
+            fall = one_edge(self.hit_falls, rise, arrival + SHAPE_LENGTH, "hit falls")
+            self.rises.append(rise)
+            self.falls.append(fall)
+            self.trips.append(base - float(np.interp(rise, time, waves["sh"])))
+            self.releases.append(base - float(np.interp(fall, time, waves["sh"])))
+
+    def quiet(self):
+        """Gate fall less the last of hit's fall and the restore's end, each isolated hit."""
+        values = []
+        for arrival, fall in zip(self.arrivals, self.falls):
+            gate_fall = one_edge(self.gate_falls, arrival, arrival + SHAPE_LENGTH, "gate falls")
+            restore = between(self.blr_falls, arrival, arrival + SHAPE_LENGTH)
+            values.append(gate_fall - max([fall, *restore]))
+        return values
+
+    def restore(self):
+        """Restore delay from hit's rise, and width, each isolated hit."""
+        delays, widths = [], []
+        for arrival, rise in zip(self.arrivals, self.rises):
+            start = one_edge(self.blr_rises, arrival, arrival + SHAPE_LENGTH, "blr rises")
+            end = one_edge(self.blr_falls, start, arrival + SHAPE_LENGTH, "blr falls")
+            delays.append(start - rise)
+            widths.append(end - start)
+        return delays, widths
+
+
+def match(predicted, measured, tolerance=TOLERANCE):
+    """Missed predicted edges and extra measured edges, pairing each with the nearest unpaired one in time order."""
+    predicted, measured = np.sort(predicted), np.sort(measured)
+    missed, extra = [], []
+    left = 0
+    for edge in predicted:
+        while left < measured.size and measured[left] < edge - tolerance:
+            extra.append(float(measured[left]))
+            left += 1
+        if left < measured.size and abs(measured[left] - edge) <= tolerance:
+            left += 1
+        else:
+            missed.append(float(edge))
+    extra += [float(value) for value in measured[left:]]
+    return missed, extra
+
+
+def energy_label(energy):
+    return f"{energy / 1e3:g}kev"
+
+
+def count(folder, train_path, restore, supply):
+    train = read_train(train_path)
+    isolated = train["isolated"] == 1
+    energies = train["energy_ev"]
+    lines = sorted(set(energies[isolated].tolist()))
+    if len(lines) != np.count_nonzero(isolated):
+        raise MeasurementError("the isolated hits must be of different energies")
+    missing = sorted(set(energies.tolist()) - set(lines))
+    if missing:
+        raise MeasurementError(f"no isolated hit of {', '.join(energy_label(value) for value in missing)}")
+    order = [list(energies[isolated]).index(line) for line in lines]
+    arrivals = train["time_s"][isolated][order]
+
+    # whole pulses and the discriminator's levels from isolated hits without a restore
+    waves = read_waves(os.path.join(folder, "rate_wave.txt"))
+    counted = Isolated(waves, arrivals, supply)
+    whole = Isolated(read_waves(os.path.join(folder, "rate_isolated.txt")), arrivals, supply) if restore else counted
+    quiet = whole.quiet()
+    delay, width = counted.restore() if restore else ([rate.Stretcher().delay], [rate.Stretcher().width])
+    stretcher = rate.Stretcher(quiet=float(np.mean(quiet)), delay=float(np.mean(delay)), width=float(np.mean(width)))
+    trip, release = float(np.mean(whole.trips)), float(np.mean(whole.releases))
+    if release > trip:
+        raise MeasurementError(f"hit released {1e3 * (release - trip):.2f} mV deeper than it tripped")
+
+    kinds = np.array([lines.index(energy) for energy in energies])
+    found = rate.events(train["time_s"], kinds, whole.shapes, STEP, trip, release, stretcher, restore)
+    missed, extra = match(found.edges, counted.hit_rises)
+
+    print(f"# {'restore' if restore else 'gate'} mode, {train['time_s'].size} hits")
+    for line, rise, fall in zip(lines, counted.rises, counted.falls):
+        print(f"tot_{energy_label(line)}_us = {1e6 * (fall - rise):.4f}")
+    print(f"trip_mv = {1e3 * trip:.2f}")
+    print(f"release_mv = {1e3 * release:.2f}")
+    print(f"quiet_us = {1e6 * stretcher.quiet:.4f}")
+    if restore:
+        print(f"restore_delay_us = {1e6 * stretcher.delay:.4f}")
+        print(f"restore_width_us = {1e6 * stretcher.width:.4f}")
+    for edge in missed:
+        print(f"# predicted edge at {edge * 1e6:.4f} us not measured")
+    for edge in extra:
+        print(f"# measured edge at {edge * 1e6:.4f} us not predicted")
+    print(f"edges_predicted = {found.edges.size}")
+    print(f"edges_measured = {counted.hit_rises.size}")
+    print(f"edges_missed = {len(missed)}")
+    print(f"edges_extra = {len(extra)}")
+    print(f"count_error = {len(missed) + len(extra)}")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--train", default=os.path.join("benches", "rate_train.csv"))
+    parser.add_argument("--mode", type=int, choices=(0, 1), default=None)
+    parser.add_argument("--supply", type=float, default=None)
+    options = parser.parse_args(arguments)
+
+    mode = options.mode
+    if mode is None:
+        if "SIGNOFF_BLR_MODE" not in os.environ:
+            raise MeasurementError("SIGNOFF_BLR_MODE is not set")
+        mode = int(round(float(os.environ["SIGNOFF_BLR_MODE"])))
+    supply = options.supply if options.supply is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if options.folder is None or not supply > 0.0:
+        raise MeasurementError("the run folder and the supply must be given (SIGNOFF_DIR, SIGNOFF_VDD)")
+    count(options.folder, options.train, bool(mode), supply)
+
+
+if __name__ == "__main__":
+    command_main(main, "rate")
