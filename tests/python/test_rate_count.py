@@ -1,0 +1,166 @@
+import contextlib
+import io
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "benches"))
+import rate_count  # noqa: E402
+from benchlib import MeasurementError  # noqa: E402
+from model import rate  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "..", "cases", "rate")
+TRAIN = os.path.join(CASES, "train_short.csv")
+SUPPLY = 1.8
+STEP = 5e-9
+TAU = 0.5e-6
+PEAKS = {4000.0: 0.165, 8000.0: 0.330, 10000.0: 0.415}
+THRESHOLD = 0.09
+STRETCHER = rate.Stretcher(quiet=1.0e-6, delay=0.72e-6, width=0.41e-6)
+
+
+def crrc2(peak, samples):
+    x = np.arange(samples) * STEP / TAU
+    return peak * x ** 2 * np.exp(-x) / (4.0 * math.exp(-2.0))
+
+
+def mask(intervals, time):
+    flags = np.zeros(time.size, dtype=bool)
+    for start, end in np.asarray(intervals).reshape(-1, 2):
+        flags |= (time >= start) & (time < end)
+    return flags
+
+
+def channel(train, restore, end=95e-6, drop=None):
+    """wrdata columns of an ideal channel: CR-RC2 pulses, a comparator at 90 mV and the stretcher's rules."""
+    table = rate_count.read_train(train)
+    lines = sorted(PEAKS)
+    shapes = [crrc2(PEAKS[line], int(14e-6 / STEP)) for line in lines]
+    kinds = np.array([lines.index(energy) for energy in table["energy_ev"]])
+    time = np.arange(0.0, end, STEP)
+    found = rate.events(table["time_s"], kinds, shapes, STEP, THRESHOLD, THRESHOLD, STRETCHER, restore)
+    if restore:
+        depth = rate.restored_depth(table["time_s"], kinds, shapes, STEP, found.restores, time.size)
+    else:
+        depth = rate.superpose(table["time_s"], kinds, shapes, STEP, 0.0, time.size)
+    hit = rate.comparator(depth, THRESHOLD, THRESHOLD)
+    if drop is not None:
+        index = int(np.searchsorted(time, found.edges[drop]))
+        hit[index:index + int(np.argmin(hit[index:]))] = False
+    columns = [1.0 - depth, SUPPLY * hit, SUPPLY * mask(found.gates, time), SUPPLY * mask(found.restores, time)]
+    return np.column_stack([value for column in columns for value in (time, column)])
+
+
+def run_count(folder, restore, train=TRAIN):
+    output = io.StringIO()
+    with contextlib.redirect_stdout(output):
+        rate_count.count(folder, train, restore, SUPPLY)
+    values = {}
+    for line in output.getvalue().splitlines():
+        if "=" in line and not line.startswith("#"):
+            name, value = line.split("=")
+            values[name.strip()] = float(value)
+    return values
+
+
+class Count(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def write(self, name, data):
+        np.savetxt(os.path.join(self.folder, name), data)
+
+    def test_ideal_channel_counts_every_edge(self):
+        self.write("rate_wave.txt", channel(TRAIN, False))
+        values = run_count(self.folder, False)
+        self.assertEqual(values["count_error"], 0)
+        # the two pile-ups give one edge each: 3 isolated and 3 in the train
+        self.assertEqual(values["edges_measured"], 6)
+        self.assertAlmostEqual(values["quiet_us"], 1.0, delta=0.02)
+        self.assertAlmostEqual(values["trip_mv"], 90.0, delta=1.0)
+
+    def test_restore_mode_counts_every_edge(self):
+        self.write("rate_isolated.txt", channel(TRAIN, False, end=50e-6))
+        self.write("rate_wave.txt", channel(TRAIN, True))
+        values = run_count(self.folder, True)
+        self.assertEqual(values["count_error"], 0)
+        # each second hit of a pile-up now arrives after the restore and has an edge of its own
+        self.assertEqual(values["edges_measured"], 8)
+        self.assertAlmostEqual(values["restore_delay_us"], 0.72, delta=0.02)
+        self.assertAlmostEqual(values["restore_width_us"], 0.41, delta=0.02)
+        self.assertLess(values["tot_10kev_us"], 1.0)
+
+    def test_missed_edge_counts(self):
+        self.write("rate_wave.txt", channel(TRAIN, False, drop=4))
+        values = run_count(self.folder, False)
+        self.assertEqual(values["edges_missed"], 1)
+        self.assertEqual(values["count_error"], 1)
+
+    def test_restore_mode_needs_the_whole_pulses(self):
+        self.write("rate_wave.txt", channel(TRAIN, True))
+        with self.assertRaises(MeasurementError):
+            run_count(self.folder, True)
+
+    def test_missing_waveform_fails(self):
+        with self.assertRaises(MeasurementError):
+            run_count(self.folder, False)
+
+    def test_garbled_waveform_fails(self):
+        for name in ("wave_garbled.txt", "wave_columns.txt"):
+            with self.assertRaises(MeasurementError):
+                rate_count.read_waves(os.path.join(CASES, name))
+
+    def test_missing_or_garbled_train_fails(self):
+        self.write("rate_wave.txt", channel(TRAIN, False))
+        for name in ("train_garbled.csv", "train_header.csv", "nothing.csv"):
+            with self.assertRaises(MeasurementError):
+                run_count(self.folder, False, os.path.join(CASES, name))
+
+    def test_isolated_hit_without_edge_fails(self):
+        data = channel(TRAIN, False)
+        data[(data[:, 0] > 19e-6) & (data[:, 0] < 30e-6), 3] = 0.0
+        self.write("rate_wave.txt", data)
+        with self.assertRaises(MeasurementError):
+            run_count(self.folder, False)
+
+
+class Match(unittest.TestCase):
+
+    def test_missed_and_extra(self):
+        missed, extra = rate_count.match([1e-6, 5e-6, 9e-6], [1.05e-6, 7e-6, 9.1e-6])
+        self.assertEqual(missed, [5e-6])
+        self.assertEqual(extra, [7e-6])
+
+    def test_order_of_either_list_does_not_matter(self):
+        self.assertEqual(rate_count.match([9e-6, 1e-6], [1e-6, 9e-6, 4e-6]), ([], [4e-6]))
+        self.assertEqual(rate_count.match([1e-6, 9e-6], [4e-6, 9e-6, 1e-6]), ([], [4e-6]))
+
+    def test_far_edge_is_both_missed_and_extra(self):
+        self.assertEqual(rate_count.match([1e-6], [1.5e-6]), ([1e-6], [1.5e-6]))
+
+
+class Timers(unittest.TestCase):
+
+    def isolated(self, hit_fall, restore_end):
+        time = np.arange(0.0, 20e-6, STEP)
+        arrival = 5e-6
+        sh = 1.0 - np.concatenate([np.zeros(1000), crrc2(0.33, time.size - 1000)])
+        hit = (time > arrival + 0.3e-6) & (time < arrival + hit_fall)
+        blr = (time > arrival + 1.0e-6) & (time < arrival + restore_end)
+        gate = (time > arrival + 0.3e-6) & (time < arrival + max(hit_fall, restore_end) + 1e-6)
+        columns = [sh, SUPPLY * hit, SUPPLY * gate, SUPPLY * blr]
+        waves = {"time": time, **{name: column for name, column in zip(rate_count.SIGNALS, columns)}}
+        return rate_count.Isolated(waves, [arrival], SUPPLY)
+
+    def test_quiet_runs_from_the_later_of_hit_and_restore(self):
+        self.assertAlmostEqual(self.isolated(2.0e-6, 3.0e-6).quiet()[0], 1e-6, delta=2 * STEP)
+        self.assertAlmostEqual(self.isolated(3.0e-6, 2.0e-6).quiet()[0], 1e-6, delta=2 * STEP)
+
+
+if __name__ == "__main__":
+    unittest.main()
