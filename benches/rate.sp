@@ -33,6 +33,11 @@ chit hit 0 5f
 
 .save v(xchannel.sh) v(hit) v(xchannel.gate) v(xchannel.blr)
 
+* KLU and a longest step of 30 ns keep a run of the whole train under 4 min of CPU. At 40 ns
+* and more the stretcher's timers drift by 0.1 to 0.3 us. KLU is safe here because the deck
+* runs no .noise.
+.options klu
+
 .control
 set num_threads=1
 let supply = @vdd[dc]
@@ -40,12 +45,12 @@ let supply = @vdd[dc]
 * In the restore mode the isolated hits run once more with the restore off, because the
 * event model needs their whole pulses and the restore cuts them.
 if blr_mode > 0.5
-  tran 5n $&isolated_end 0 20n
+  tran 5n $&isolated_end 0 30n
   wrdata rate_isolated.txt v(xchannel.sh) v(hit) v(xchannel.gate) v(xchannel.blr)
   alter vblr_enable dc = $&supply
 end
 
-tran 5n $&train_end 0 20n
+tran 5n $&train_end 0 30n
 wrdata rate_wave.txt v(xchannel.sh) v(hit) v(xchannel.gate) v(xchannel.blr)
 .endc
 .end

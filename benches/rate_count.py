@@ -121,6 +121,15 @@ class Isolated:
         return delays, widths
 
 
+    def residues(self):
+        """Depth left on sh after the restore of each isolated hit, from the restore's end."""
+        values = []
+        for arrival, shape in zip(self.arrivals, self.shapes):
+            end = one_edge(self.blr_falls, arrival, arrival + SHAPE_LENGTH, "blr falls")
+            values.append(shape[int(round((end - arrival) / STEP)):])
+        return values
+
+
 def match(predicted, measured, tolerance=TOLERANCE):
     """Missed predicted edges and extra measured edges, pairing each with the nearest unpaired one in time order."""
     predicted, measured = np.sort(predicted), np.sort(measured)

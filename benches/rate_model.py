@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Count rate and level between pulses of the channel, from the event model with its pulses, noise and holder simulated at the bench's corner."""
 
+import argparse
 import math
 import os
 import sys
@@ -11,7 +12,7 @@ sys.path.insert(0, os.getcwd())
 
 from benchlib import MeasurementError, check_levels, command_main, level_prints, printed_values, run_ngspice, signoff_paths  # noqa: E402
 from model import rate  # noqa: E402
-from rate_count import Isolated, read_train, read_waves  # noqa: E402
+from rate_count import STEP as WAVE_STEP, Isolated, read_train, read_waves  # noqa: E402
 
 LEAKAGE = 1e-9
 TRAIN = os.path.join("benches", "rate_train.csv")
@@ -65,7 +66,10 @@ def model_deck(root, header, netlist):
 def read_pairs(path):
     if not os.path.isfile(path):
         raise MeasurementError(f"{os.path.basename(path)} was not written")
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{os.path.basename(path)} is not numeric: {error}") from None
     if data.shape[1] != 2 or data.shape[0] < 50 or not np.all(np.isfinite(data)):
         raise MeasurementError(f"{os.path.basename(path)} has {data.shape} values")
     return data[:, 0], data[:, 1]
@@ -100,13 +104,18 @@ def write_csv(path, header, columns):
             handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
 
 
-def main():
-    root = os.getcwd()
-    header, cells, work = signoff_paths()
+def simulate(root, work):
+    """Runs the model's deck at the corner and returns its log."""
+    header, cells, _ = signoff_paths()
     with open(cells) as handle:
         netlist = handle.read()
+    return run_ngspice(work, "rate_model", model_deck(root, header, netlist), root)
 
-    log = run_ngspice(work, "rate_model", model_deck(root, header, netlist), root)
+
+def analyse(root, work, log, settings=None):
+    """Figures and curves of the event model from a run folder of the model's deck and its log."""
+    settings = {"count_rates": COUNT_RATES, "count_hits": COUNT_HITS, "level_rates": LEVEL_RATES,
+                "duration": None, **(settings or {})}
     check_levels(log)
     values = printed_values(log, ["v(xchannel.gate)", "v(hit)", "v(vdd)", "noise_total"])
     supply = values["v(vdd)"]
@@ -132,28 +141,31 @@ def main():
     trip, release = float(np.mean(whole.trips)), float(np.mean(whole.releases))
     if release > trip:
         raise MeasurementError("hit released deeper than it tripped")
-    shapes = [shape[::int(round(STEP / 5e-9))] for shape in whole.shapes]
+    decimation = int(round(STEP / WAVE_STEP))
+    shapes = [shape[::decimation] for shape in whole.shapes]
     nominal = int(np.flatnonzero(energies == NOMINAL_EV)[0])
+    residue = restored.residues()[nominal][::decimation]
 
     # counted against true rate
     counted = {}
     for label, restore in (("gate", False), ("blr", True)):
-        counted[label] = rate.counted_rates(COUNT_RATES, shapes, np.ones(len(shapes)), STEP, trip, release,
-                                            stretcher, restore, COUNT_HITS, SEED)
+        counted[label] = rate.counted_rates(settings["count_rates"], shapes, np.ones(len(shapes)), STEP, trip, release,
+                                            stretcher, restore, settings["count_hits"], SEED)
     dead_time = whole.falls[nominal] - whole.rises[nominal]
-    paralyzable = rate.paralyzable_counted(COUNT_RATES, dead_time)
+    paralyzable = rate.paralyzable_counted(settings["count_rates"], dead_time)
     write_csv(os.path.join(work, "rate_counted.csv"), ["true_rate_hz", "counted_gate_hz", "counted_blr_hz", "paralyzable_hz"],
-              [COUNT_RATES, counted["gate"], counted["blr"], paralyzable])
+              [settings["count_rates"], counted["gate"], counted["blr"], paralyzable])
 
     # level between pulses against rate
     levels = {"gate": [], "blr": []}
-    for frequency_hz in LEVEL_RATES:
+    for frequency_hz in settings["level_rates"]:
         for label, restore in (("gate", False), ("blr", True)):
             levels[label].append(rate.holder_level(frequency_hz, shapes[nominal], STEP, trip, release, time_constant,
-                                                   stretcher, restore, (noise_frequency, noise_psd), seed=SEED))
+                                                   stretcher, restore, (noise_frequency, noise_psd),
+                                                   residue if restore else None, settings["duration"], SEED))
     write_csv(os.path.join(work, "rate_level.csv"),
               ["rate_hz", "level_gate_mv", "level_blr_mv", "ripple_gate_mv", "ripple_blr_mv"],
-              [LEVEL_RATES, *(1e3 * np.array([level.mean for level in levels[label]]) for label in ("gate", "blr")),
+              [settings["level_rates"], *(1e3 * np.array([level.mean for level in levels[label]]) for label in ("gate", "blr")),
                *(1e3 * np.array([level.ripple for level in levels[label]]) for label in ("gate", "blr"))])
 
     print(f"# parameters from simulations at {os.environ.get('SIGNOFF_CORNER', '?')}")
@@ -170,13 +182,27 @@ def main():
     print(f"rate_10pct_paralyzable_khz = {1e-3 * rate.paralyzable_rate(rate.LOSS, dead_time):.2f}")
     for label in ("gate", "blr"):
         try:
-            at_loss = rate.rate_at_loss(COUNT_RATES, counted[label])
+            at_loss = rate.rate_at_loss(settings["count_rates"], counted[label])
         except ValueError as error:
             raise MeasurementError(f"{label} mode: {error}") from None
-        steady = levels[label][LEVEL_RATES.index(STEADY_RATE)].mean - levels[label][0].mean
+        steady = levels[label][list(settings["level_rates"]).index(STEADY_RATE)].mean - levels[label][0].mean
         print(f"rate_10pct_{label}_khz = {1e-3 * at_loss:.2f}")
         print(f"level_{label}_signed_mv = {1e3 * steady:.3f}")
         print(f"level_{label}_mv = {1e3 * abs(steady):.3f}")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", help="analyse this run folder again without simulating")
+    options = parser.parse_args(arguments)
+    root = os.getcwd()
+    if options.folder:
+        with open(os.path.join(options.folder, "rate_model.log")) as handle:
+            log = handle.read()
+        analyse(root, options.folder, log)
+    else:
+        work = signoff_paths()[2]
+        analyse(root, work, simulate(root, work))
 
 
 if __name__ == "__main__":

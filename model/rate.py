@@ -346,12 +346,14 @@ def gate_mask(gates, start, step, samples):
 
 
 def holder_level(rate, shape, step, trip, release, time_constant, stretcher=Stretcher(), restore=False,
-                 noise=None, duration=None, seed=1, passes=3):
+                 noise=None, residue=None, duration=None, seed=1, passes=3):
     """Level between pulses (V, sh above vbl) under a steady Poisson rate of one kind of hit.
 
-    noise is (frequency, psd) at sh or None. The gates follow from the pulses, the noise
-    and the level itself, so the level is found over a few passes, each starting from the
-    last one's mean. duration defaults to five holder time constants.
+    noise is (frequency, psd) at sh or None. residue is the depth that a restore leaves on
+    sh, sampled from the restore's end; it is added after every restore and reaches the
+    holder, but the event model does not count with it. The gates follow from the pulses,
+    the noise and the level itself, so the level is found over a few passes, each starting
+    from the last one's mean. duration defaults to five holder time constants.
     """
     duration = 5.0 * time_constant if duration is None else duration
     samples = int(math.ceil(duration / step))
@@ -372,6 +374,9 @@ def holder_level(rate, shape, step, trip, release, time_constant, stretcher=Stre
         cut = pulses.copy()
         if restore:
             cut = restored_depth(times, kinds, shapes, step, found.restores, samples)
+            if residue is not None:
+                cut += superpose(found.restores[:, 1], np.zeros(len(found.restores), dtype=int),
+                                 check_shapes([residue]), step, 0.0, samples)
         open_depth = cut + extra_noise
         estimate = float(np.mean(open_depth[~mask])) if np.any(~mask) else 0.0
         level = gated_integrator(open_depth, mask, step, time_constant, estimate)
