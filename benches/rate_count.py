@@ -21,6 +21,11 @@ SHAPE_LENGTH = 14e-6
 # a measured edge belongs to a predicted one within this time
 TOLERANCE = 0.2e-6
 
+# timer values of the isolated hits must agree within this share of their mean, and a restore
+# of the train that is further off its isolated value is listed
+SPREAD = 0.1
+OFF = 0.2
+
 
 def read_train(path):
     try:
@@ -130,6 +135,25 @@ class Isolated:
         return values
 
 
+def agreeing(values, what):
+    values = np.asarray(values, dtype=float)
+    if np.max(values) - np.min(values) > SPREAD * abs(np.mean(values)):
+        raise MeasurementError(f"the isolated hits give {what} of {', '.join(f'{1e6 * value:.3f}' for value in values)} us")
+    return float(np.mean(values))
+
+
+def restores_off(waves, supply, delay, width):
+    """Restores of the whole run whose delay from their gate's rise or whose width is off the isolated hits' values."""
+    gate_rises, _ = crossings(waves["time"], waves["gate"], supply / 2)
+    starts, ends = crossings(waves["time"], waves["blr"], supply / 2)
+    off = []
+    for start, end in zip(starts, ends[ends > starts[0]] if starts.size else ends):
+        before = gate_rises[gate_rises <= start]
+        if before.size == 0 or abs(start - before[-1] - delay) > OFF * delay or abs(end - start - width) > OFF * width:
+            off.append(float(start))
+    return starts.size, off
+
+
 def match(predicted, measured, tolerance=TOLERANCE):
     """Missed predicted edges and extra measured edges, pairing each with the nearest unpaired one in time order."""
     predicted, measured = np.sort(predicted), np.sort(measured)
@@ -168,9 +192,10 @@ def count(folder, train_path, restore, supply):
     waves = read_waves(os.path.join(folder, "rate_wave.txt"))
     counted = Isolated(waves, arrivals, supply)
     whole = Isolated(read_waves(os.path.join(folder, "rate_isolated.txt")), arrivals, supply) if restore else counted
-    quiet = whole.quiet()
-    delay, width = counted.restore() if restore else ([rate.Stretcher().delay], [rate.Stretcher().width])
-    stretcher = rate.Stretcher(quiet=float(np.mean(quiet)), delay=float(np.mean(delay)), width=float(np.mean(width)))
+    stretcher = rate.Stretcher(quiet=agreeing(whole.quiet(), "quiet times"))
+    if restore:
+        delays, widths = counted.restore()
+        stretcher = stretcher._replace(delay=agreeing(delays, "restore delays"), width=agreeing(widths, "restore widths"))
     trip, release = float(np.mean(whole.trips)), float(np.mean(whole.releases))
     if release > trip:
         raise MeasurementError(f"hit released {1e3 * (release - trip):.2f} mV deeper than it tripped")
@@ -188,6 +213,12 @@ def count(folder, train_path, restore, supply):
     if restore:
         print(f"restore_delay_us = {1e6 * stretcher.delay:.4f}")
         print(f"restore_width_us = {1e6 * stretcher.width:.4f}")
+        restores, off = restores_off(waves, supply, stretcher.delay, stretcher.width)
+        for start in off:
+            print(f"# restore at {start * 1e6:.4f} us off the isolated hits' delay or width")
+        print(f"restores_predicted = {len(found.restores)}")
+        print(f"restores_measured = {restores}")
+        print(f"restores_off = {len(off)}")
     for edge in missed:
         print(f"# predicted edge at {edge * 1e6:.4f} us not measured")
     for edge in extra:

@@ -129,6 +129,24 @@ class Count(unittest.TestCase):
             run_count(self.folder, False)
 
 
+class Restores(unittest.TestCase):
+
+    def test_isolated_values_must_agree(self):
+        self.assertAlmostEqual(rate_count.agreeing([0.72e-6, 0.73e-6, 0.725e-6], "delays"), 0.725e-6, delta=1e-12)
+        for values in ([0.011e-6, 0.44e-6, 0.43e-6], [0.44e-6, 0.43e-6, 0.011e-6]):
+            with self.assertRaises(MeasurementError):
+                rate_count.agreeing(values, "widths")
+
+    def test_restore_off_its_delay_or_width_is_listed(self):
+        time = np.arange(0.0, 30e-6, STEP)
+        gate = mask([(1e-6, 4e-6), (11e-6, 14e-6), (21e-6, 24e-6)], time)
+        blr = mask([(1.72e-6, 2.13e-6), (12.5e-6, 12.91e-6), (21.72e-6, 21.73e-6)], time)
+        waves = {"time": time, "gate": SUPPLY * gate, "blr": SUPPLY * blr}
+        restores, off = rate_count.restores_off(waves, SUPPLY, 0.72e-6, 0.41e-6)
+        self.assertEqual(restores, 3)
+        np.testing.assert_allclose(off, [12.5e-6, 21.72e-6], atol=2 * STEP)
+
+
 class Match(unittest.TestCase):
 
     def test_missed_and_extra(self):

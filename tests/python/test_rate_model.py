@@ -230,6 +230,17 @@ class Holder(unittest.TestCase):
             self.assertAlmostEqual(result.mean / expected, 1.0, delta=0.1)
             self.assertGreater(result.mean, 0.0)
 
+    def test_residue_after_the_gate_reaches_the_holder(self):
+        # sh 10 mV above the baseline for 1 us, starting 0.2 us after the gate has closed
+        ramp = np.linspace(0.0, 0.2, 100, endpoint=False)
+        shape = np.concatenate([ramp, np.full(100, 0.2), ramp[::-1]])
+        residue = np.concatenate([np.zeros(120), np.full(100, -0.01)])
+        plain = rate.holder_level(50e3, shape, STEP, TRIP, RELEASE, 20e-6, STRETCHER, True, duration=4e-3)
+        with_residue = rate.holder_level(50e3, shape, STEP, TRIP, RELEASE, 20e-6, STRETCHER, True, residue=residue,
+                                         duration=4e-3)
+        expected = -with_residue.rate * 0.01 * 1e-6 / (1 - with_residue.gated_share)
+        self.assertAlmostEqual((with_residue.mean - plain.mean) / expected, 1.0, delta=0.15)
+
     def test_noise_alone_leaves_the_level(self):
         frequency = np.geomspace(10.0, 100e6, 161)
         x = 2 * math.pi * frequency * TAU
