@@ -33,10 +33,11 @@ chit hit 0 5f
 
 .save v(xchannel.sh) v(hit) v(xchannel.gate) v(xchannel.blr)
 
-* KLU and a longest step of 30 ns keep a run of the whole train under 4 min of CPU. At 40 ns
-* and more the stretcher's timers drift by 0.1 to 0.3 us. KLU is safe here because the deck
-* runs no .noise.
-.options klu
+* KLU, a longest step of 30 ns and a damped trapezoidal rule keep a run of the whole train
+* under 4 min of CPU. With the plain rule, a step that spans the start of a restore can flip the
+* gate latch at ss_cold (restores of 2 ns, or 0.8 us late), and at 40 ns the stretcher's timers
+* drift by 0.1 to 0.3 us even at tt. KLU is safe here because the deck runs no .noise.
+.options klu xmu=0.3
 
 .control
 set num_threads=1

@@ -32,14 +32,14 @@ SEED = 1
 
 
 def stimuli(root):
-    """Threshold, trim, reset and peaking lines of the rate bench, the isolated hits and an AC source at the pad."""
+    """The rate deck's fixture, threshold, trim, hits and peaking code, without its mode, saves and options."""
     lines = []
     with open(os.path.join(root, "benches", "rate.sp")) as handle:
         deck = handle.read().splitlines()[1:]
     for line in deck:
         if line.strip().lower().startswith(".control"):
             break
-        if not line.lower().startswith((".param blr_mode", ".csparam blr_mode", ".save")):
+        if not line.lower().startswith((".param blr_mode", ".csparam blr_mode", ".save", ".options")):
             lines.append(line)
     return "\n".join(lines) + "\n"
 
@@ -50,6 +50,9 @@ def model_deck(root, header, netlist):
     if marker not in text:
         raise MeasurementError("the rate deck does not choose its peaking code")
     text = text.replace(marker, "iac 0 pad 0 ac 1\n" + marker)
+
+    # the rate deck's damped trapezoidal rule, but no KLU, which breaks .noise
+    text += ".options xmu=0.3\n"
     signals = "v(xchannel.sh) v(hit) v(xchannel.gate) v(xchannel.blr)"
     return (f"* rate model, channel at its corner\n.include {header}\n" + netlist + text +
             ".control\nset num_threads=1\nset sqrnoise\nlet supply = @vdd[dc]\nop\n" + level_prints() +
@@ -57,9 +60,9 @@ def model_deck(root, header, netlist):
             f"ac {AC_SWEEP}\nlet transimpedance = mag(v(xchannel.sh))\nwrdata holder_transfer.txt transimpedance\n"
             f"noise v(xchannel.sh) iac {NOISE_SWEEP}\nlet noise_total = onoise_total\nprint noise_total\n"
             "setplot previous\nwrdata output_noise.txt onoise_spectrum\n"
-            f"tran 5n $&isolated_end 0 20n\nwrdata rate_gate.txt {signals}\n"
+            f"tran 5n $&isolated_end 0 30n\nwrdata rate_gate.txt {signals}\n"
             "alter vblr_enable dc = $&supply\n"
-            f"tran 5n $&isolated_end 0 20n\nwrdata rate_blr.txt {signals}\n"
+            f"tran 5n $&isolated_end 0 30n\nwrdata rate_blr.txt {signals}\n"
             ".endc\n.end\n")
 
 

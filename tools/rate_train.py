@@ -18,7 +18,7 @@ ISOLATED_START = 5e-6
 ISOLATED_SPACING = 15e-6
 TRAIN_HITS = 30
 TRAIN_RATE = 100e3
-TAIL = 15e-6
+TAIL = 5e-6
 
 # each hit is a 10 ns charge pulse, 1 ns edges and 9 ns flat, as in the other benches
 RISE = 1e-9
