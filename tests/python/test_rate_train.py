@@ -68,7 +68,7 @@ class Train(unittest.TestCase):
         end = float(re.search(r"^\.csparam train_end = (\S+)$", text, re.MULTILINE).group(1))
         isolated_end = float(re.search(r"^\.csparam isolated_end = (\S+)$", text, re.MULTILINE).group(1))
         times, _, _ = rate_train.arrivals()
-        self.assertAlmostEqual(end, times[-1] + 15e-6, delta=1e-12)
+        self.assertAlmostEqual(end, times[-1] + 5e-6, delta=1e-12)
         self.assertAlmostEqual(isolated_end, times[2] + 15e-6, delta=1e-12)
 
 
