@@ -154,6 +154,16 @@ def restores_off(waves, supply, delay, width):
     return starts.size, off
 
 
+def gates_off(predicted, rises, falls, tolerance=TOLERANCE):
+    """Predicted gates (start, end) with no measured gate that starts and ends within the tolerance of them."""
+    off = []
+    for start, end in np.asarray(predicted).reshape(-1, 2):
+        near = np.flatnonzero(np.abs(rises - start) <= tolerance)
+        if not any(index < falls.size and abs(falls[index] - end) <= tolerance for index in near):
+            off.append(float(start))
+    return off
+
+
 def match(predicted, measured, tolerance=TOLERANCE):
     """Missed predicted edges and extra measured edges, pairing each with the nearest unpaired one in time order."""
     predicted, measured = np.sort(predicted), np.sort(measured)
@@ -219,6 +229,12 @@ def count(folder, train_path, restore, supply):
         print(f"restores_predicted = {len(found.restores)}")
         print(f"restores_measured = {restores}")
         print(f"restores_off = {len(off)}")
+    late_gates = gates_off(found.gates, counted.gate_rises, counted.gate_falls)
+    for start in late_gates:
+        print(f"# predicted gate from {start * 1e6:.4f} us not measured")
+    print(f"gates_predicted = {len(found.gates)}")
+    print(f"gates_measured = {counted.gate_rises.size}")
+    print(f"gates_off = {len(late_gates)}")
     for edge in missed:
         print(f"# predicted edge at {edge * 1e6:.4f} us not measured")
     for edge in extra:

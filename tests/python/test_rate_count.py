@@ -79,6 +79,7 @@ class Count(unittest.TestCase):
         self.write("rate_wave.txt", channel(TRAIN, False))
         values = run_count(self.folder, False)
         self.assertEqual(values["count_error"], 0)
+        self.assertEqual(values["gates_off"], 0)
         # the two pile-ups give one edge each: 3 isolated and 3 in the train
         self.assertEqual(values["edges_measured"], 6)
         self.assertAlmostEqual(values["quiet_us"], 1.0, delta=0.02)
@@ -89,6 +90,9 @@ class Count(unittest.TestCase):
         self.write("rate_wave.txt", channel(TRAIN, True))
         values = run_count(self.folder, True)
         self.assertEqual(values["count_error"], 0)
+        self.assertEqual(values["gates_off"], 0)
+        self.assertEqual(values["restores_off"], 0)
+        self.assertEqual(values["restores_measured"], values["restores_predicted"])
         # each second hit of a pile-up now arrives after the restore and has an edge of its own
         self.assertEqual(values["edges_measured"], 8)
         self.assertAlmostEqual(values["restore_delay_us"], 0.72, delta=0.02)
@@ -145,6 +149,17 @@ class Restores(unittest.TestCase):
         restores, off = rate_count.restores_off(waves, SUPPLY, 0.72e-6, 0.41e-6)
         self.assertEqual(restores, 3)
         np.testing.assert_allclose(off, [12.5e-6, 21.72e-6], atol=2 * STEP)
+
+
+class Gates(unittest.TestCase):
+
+    def test_gate_ending_early_is_listed(self):
+        rises, falls = np.array([1e-6, 11e-6]), np.array([4e-6, 11.7e-6])
+        self.assertEqual(rate_count.gates_off([(1.05e-6, 4.1e-6), (11e-6, 14e-6)], rises, falls), [11e-6])
+        self.assertEqual(rate_count.gates_off([(11e-6, 14e-6), (1.05e-6, 4.1e-6)], rises, falls), [11e-6])
+
+    def test_gate_never_set_is_listed(self):
+        self.assertEqual(rate_count.gates_off([(5e-6, 8e-6)], np.array([1e-6]), np.array([4e-6])), [5e-6])
 
 
 class Match(unittest.TestCase):
