@@ -33,10 +33,11 @@ chit hit 0 5f
 
 .save v(xchannel.sh) v(hit) v(xchannel.gate) v(xchannel.blr)
 
-* KLU, a longest step of 30 ns and a damped trapezoidal rule keep a run of the whole train
-* under 4 min of CPU. With the plain rule, a step that spans the start of a restore can flip the
-* gate latch at ss_cold (restores of 2 ns, or 0.8 us late), and at 40 ns the stretcher's timers
-* drift by 0.1 to 0.3 us even at tt. KLU is safe here because the deck runs no .noise.
+* KLU, a longest step of 20 ns and a damped trapezoidal rule keep a run of the whole train
+* under 4 min of CPU. With the plain rule, or at 30 ns, a step that spans a switching of the
+* stretcher can flip its gate latch (gates that end before their restore, restores of 2 ns or
+* 0.8 us late), which a run at 10 ns does not show. KLU is safe here because the deck runs no
+* .noise.
 .options klu xmu=0.3
 
 .control
@@ -46,12 +47,12 @@ let supply = @vdd[dc]
 * In the restore mode the isolated hits run once more with the restore off, because the
 * event model needs their whole pulses and the restore cuts them.
 if blr_mode > 0.5
-  tran 5n $&isolated_end 0 30n
+  tran 5n $&isolated_end 0 20n
   wrdata rate_isolated.txt v(xchannel.sh) v(hit) v(xchannel.gate) v(xchannel.blr)
   alter vblr_enable dc = $&supply
 end
 
-tran 5n $&train_end 0 30n
+tran 5n $&train_end 0 20n
 wrdata rate_wave.txt v(xchannel.sh) v(hit) v(xchannel.gate) v(xchannel.blr)
 .endc
 .end

@@ -60,9 +60,9 @@ def model_deck(root, header, netlist):
             f"ac {AC_SWEEP}\nlet transimpedance = mag(v(xchannel.sh))\nwrdata holder_transfer.txt transimpedance\n"
             f"noise v(xchannel.sh) iac {NOISE_SWEEP}\nlet noise_total = onoise_total\nprint noise_total\n"
             "setplot previous\nwrdata output_noise.txt onoise_spectrum\n"
-            f"tran 5n $&isolated_end 0 30n\nwrdata rate_gate.txt {signals}\n"
+            f"tran 5n $&isolated_end 0 20n\nwrdata rate_gate.txt {signals}\n"
             "alter vblr_enable dc = $&supply\n"
-            f"tran 5n $&isolated_end 0 30n\nwrdata rate_blr.txt {signals}\n"
+            f"tran 5n $&isolated_end 0 20n\nwrdata rate_blr.txt {signals}\n"
             ".endc\n.end\n")
 
 
