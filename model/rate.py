@@ -189,8 +189,7 @@ def walk(depth, arrivals, kinds, shapes, step, trip, release, stretcher, restore
                                      later[later > stop]])
             next_edge = 0
 
-        window = hit[edge:edge + longest + 1]
-        finish = run_end(~window & ~blr[edge:edge + longest + 1], quiet)
+        finish = run_end(~hit[edge:edge + longest + 1] & ~blr[edge:edge + longest + 1], quiet)
         gates.append((edge, min(edge + longest if finish is None else edge + finish, samples)))
     return edges, gates, restores
 
@@ -298,7 +297,7 @@ def gaussian_noise(frequency, psd, step, samples, seed):
     spectrum = amplitude * (rng.standard_normal(grid.size) + 1j * rng.standard_normal(grid.size))
     spectrum[0] = 0.0
     if samples % 2 == 0:
-        spectrum[-1] = samples * np.sqrt(density[-1] * spacing) * rng.standard_normal() / math.sqrt(2.0)
+        spectrum[-1] = samples * np.sqrt(density[-1] * spacing) * rng.standard_normal()
     return np.fft.irfft(spectrum, samples)
 
 
