@@ -44,15 +44,17 @@ chit hit 0 5f
 set num_threads=1
 let supply = @vdd[dc]
 
-* In the restore mode the isolated hits run once more with the restore off, because the
-* event model needs their whole pulses and the restore cuts them.
+* The isolated hits run with the restore off in both modes, because the event model needs their
+* whole pulses. In the restore mode the run stops once after them to switch the restore on.
 if blr_mode > 0.5
-  tran 5n $&isolated_end 0 20n
-  wrdata rate_isolated.txt v(xchannel.sh) v(hit) v(xchannel.gate) v(xchannel.blr)
-  alter vblr_enable dc = $&supply
+  stop when time > $&isolated_end
 end
-
 tran 5n $&train_end 0 20n
+if blr_mode > 0.5
+  alter vblr_enable dc = $&supply
+  delete all
+  resume
+end
 wrdata rate_wave.txt v(xchannel.sh) v(hit) v(xchannel.gate) v(xchannel.blr)
 .endc
 .end

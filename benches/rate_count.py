@@ -22,9 +22,13 @@ SHAPE_LENGTH = 14e-6
 TOLERANCE = 0.2e-6
 
 # timer values of the isolated hits must agree within this share of their mean, and a restore
-# of the train that is further off its isolated value is listed
+# further than OFF from the median of the run's restores is listed
 SPREAD = 0.1
 OFF = 0.2
+MINIMUM_RESTORES = 3
+
+# a train hit this long after the one before it stands for its energy in the restore mode
+QUIET_BEFORE = 10e-6
 
 
 def read_train(path):
@@ -142,16 +146,42 @@ def agreeing(values, what):
     return float(np.mean(values))
 
 
-def restores_off(waves, supply, delay, width):
-    """Restores of the whole run whose delay from their gate's rise or whose width is off the isolated hits' values."""
+def train_restores(waves, supply):
+    """Start, delay from its gate's rise, and width of every restore of the run."""
     gate_rises, _ = crossings(waves["time"], waves["gate"], supply / 2)
     starts, ends = crossings(waves["time"], waves["blr"], supply / 2)
-    off = []
-    for start, end in zip(starts, ends[ends > starts[0]] if starts.size else ends):
-        before = gate_rises[gate_rises <= start]
-        if before.size == 0 or abs(start - before[-1] - delay) > OFF * delay or abs(end - start - width) > OFF * width:
-            off.append(float(start))
-    return starts.size, off
+    rows = []
+    for start in starts:
+        before, after = gate_rises[gate_rises <= start], ends[ends > start]
+        if before.size and after.size:
+            rows.append((float(start), float(start - before[-1]), float(after[0] - start)))
+    return np.array(rows).reshape(-1, 3)
+
+
+def restore_timing(rows):
+    """Median delay and width of the restores, and the starts of those further than OFF from them."""
+    if len(rows) < MINIMUM_RESTORES:
+        raise MeasurementError(f"{len(rows)} restores in the run, at least {MINIMUM_RESTORES} needed for their timing")
+    delay, width = float(np.median(rows[:, 1])), float(np.median(rows[:, 2]))
+    off = [float(start) for start, this_delay, this_width in rows
+           if abs(this_delay - delay) > OFF * delay or abs(this_width - width) > OFF * width]
+    return delay, width, off
+
+
+def first_restored(train, waves, supply, gap=QUIET_BEFORE):
+    """Time over threshold of the first train hit of each energy that follows a quiet gap and sets a restore."""
+    rises, falls = crossings(waves["time"], waves["hit"], supply / 2)
+    blr_rises, _ = crossings(waves["time"], waves["blr"], supply / 2)
+    times, energies = train["time_s"], train["energy_ev"]
+    found = {}
+    for index in range(1, times.size):
+        energy = float(energies[index])
+        if train["isolated"][index] == 1 or energy in found or times[index] - times[index - 1] < gap:
+            continue
+        rise = between(rises, times[index], times[index] + gap)
+        if rise.size and between(blr_rises, rise[0], rise[0] + gap).size:
+            found[energy] = float(between(falls, rise[0], times[index] + gap)[0] - rise[0])
+    return found
 
 
 def gates_off(predicted, rises, falls, tolerance=TOLERANCE):
@@ -198,49 +228,63 @@ def count(folder, train_path, restore, supply):
     order = [list(energies[isolated]).index(line) for line in lines]
     arrivals = train["time_s"][isolated][order]
 
-    # whole pulses and the discriminator's levels from isolated hits without a restore
+    # whole pulses, the discriminator's levels and the quiet time from the isolated hits, which
+    # run with the restore off in both modes
     waves = read_waves(os.path.join(folder, "rate_wave.txt"))
-    counted = Isolated(waves, arrivals, supply)
-    whole = Isolated(read_waves(os.path.join(folder, "rate_isolated.txt")), arrivals, supply) if restore else counted
-    stretcher = rate.Stretcher(quiet=agreeing(whole.quiet(), "quiet times"))
-    if restore:
-        delays, widths = counted.restore()
-        stretcher = stretcher._replace(delay=agreeing(delays, "restore delays"), width=agreeing(widths, "restore widths"))
-    trip, release = float(np.mean(whole.trips)), float(np.mean(whole.releases))
+    measured = Isolated(waves, arrivals, supply)
+    if measured.blr_rises.size and between(measured.blr_rises, arrivals[0], arrivals[-1] + SHAPE_LENGTH).size:
+        raise MeasurementError("the isolated hits ran with the restore on")
+    stretcher = rate.Stretcher(quiet=agreeing(measured.quiet(), "quiet times"))
+    trip, release = float(np.mean(measured.trips)), float(np.mean(measured.releases))
     if release > trip:
         raise MeasurementError(f"hit released {1e3 * (release - trip):.2f} mV deeper than it tripped")
 
+    # the restore's delay and width from the train's restores
+    rows = train_restores(waves, supply)
+    off = []
+    if restore:
+        delay, width, off = restore_timing(rows)
+        stretcher = stretcher._replace(delay=delay, width=width)
+        times_over = first_restored(train, waves, supply)
+        if sorted(times_over) != lines:
+            raise MeasurementError("the train has no restored hit after a quiet gap for every energy")
+    else:
+        times_over = {line: fall - rise for line, rise, fall in zip(lines, measured.rises, measured.falls)}
+
+    # the isolated hits never see the restore, the train sees it in the restore mode
     kinds = np.array([lines.index(energy) for energy in energies])
-    found = rate.events(train["time_s"], kinds, whole.shapes, STEP, trip, release, stretcher, restore)
-    missed, extra = match(found.edges, counted.hit_rises)
+    parts = [rate.events(train["time_s"][chosen], kinds[chosen], measured.shapes, STEP, trip, release, stretcher,
+                         restore and not alone)
+             for alone, chosen in ((True, isolated), (False, ~isolated))]
+    found = rate.Events(*(np.concatenate([part[index] for part in parts]) for index in range(3)))
+    missed, extra = match(found.edges, measured.hit_rises)
+    late_gates = gates_off(found.gates, measured.gate_rises, measured.gate_falls)
 
     print(f"# {'restore' if restore else 'gate'} mode, {train['time_s'].size} hits")
-    for line, rise, fall in zip(lines, counted.rises, counted.falls):
-        print(f"tot_{energy_label(line)}_us = {1e6 * (fall - rise):.4f}")
+    for line in lines:
+        print(f"tot_{energy_label(line)}_us = {1e6 * times_over[line]:.4f}")
     print(f"trip_mv = {1e3 * trip:.2f}")
     print(f"release_mv = {1e3 * release:.2f}")
     print(f"quiet_us = {1e6 * stretcher.quiet:.4f}")
     if restore:
         print(f"restore_delay_us = {1e6 * stretcher.delay:.4f}")
         print(f"restore_width_us = {1e6 * stretcher.width:.4f}")
-        restores, off = restores_off(waves, supply, stretcher.delay, stretcher.width)
-        for start in off:
-            print(f"# restore at {start * 1e6:.4f} us off the isolated hits' delay or width")
-        print(f"restores_predicted = {len(found.restores)}")
-        print(f"restores_measured = {restores}")
-        print(f"restores_off = {len(off)}")
-    late_gates = gates_off(found.gates, counted.gate_rises, counted.gate_falls)
+    for start in off:
+        print(f"# restore at {start * 1e6:.4f} us off the run's delay or width")
+    print(f"restores_predicted = {len(found.restores)}")
+    print(f"restores_measured = {len(rows)}")
+    print(f"restores_off = {len(off)}")
     for start in late_gates:
         print(f"# predicted gate from {start * 1e6:.4f} us not measured")
     print(f"gates_predicted = {len(found.gates)}")
-    print(f"gates_measured = {counted.gate_rises.size}")
+    print(f"gates_measured = {measured.gate_rises.size}")
     print(f"gates_off = {len(late_gates)}")
     for edge in missed:
         print(f"# predicted edge at {edge * 1e6:.4f} us not measured")
     for edge in extra:
         print(f"# measured edge at {edge * 1e6:.4f} us not predicted")
     print(f"edges_predicted = {found.edges.size}")
-    print(f"edges_measured = {counted.hit_rises.size}")
+    print(f"edges_measured = {measured.hit_rises.size}")
     print(f"edges_missed = {len(missed)}")
     print(f"edges_extra = {len(extra)}")
     print(f"count_error = {len(missed) + len(extra)}")

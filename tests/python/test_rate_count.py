@@ -35,24 +35,31 @@ def mask(intervals, time):
     return flags
 
 
-def channel(train, restore, end=95e-6, drop=None):
-    """wrdata columns of an ideal channel: CR-RC2 pulses, a comparator at 90 mV and the stretcher's rules."""
+def channel(train, restore, end=115e-6, drop=None, switch=50e-6):
+    """wrdata columns of an ideal channel: CR-RC2 pulses, a comparator at 90 mV and the stretcher's rules.
+
+    In the restore mode the restore is on from switch, as the deck switches it after the isolated hits.
+    """
     table = rate_count.read_train(train)
     lines = sorted(PEAKS)
     shapes = [crrc2(PEAKS[line], int(14e-6 / STEP)) for line in lines]
     kinds = np.array([lines.index(energy) for energy in table["energy_ev"]])
     time = np.arange(0.0, end, STEP)
-    found = rate.events(table["time_s"], kinds, shapes, STEP, THRESHOLD, THRESHOLD, STRETCHER, restore)
-    if restore:
-        depth = rate.restored_depth(table["time_s"], kinds, shapes, STEP, found.restores, time.size)
-    else:
-        depth = rate.superpose(table["time_s"], kinds, shapes, STEP, 0.0, time.size)
-    hit = rate.comparator(depth, THRESHOLD, THRESHOLD)
-    if drop is not None:
-        index = int(np.searchsorted(time, found.edges[drop]))
-        hit[index:index + int(np.argmin(hit[index:]))] = False
-    columns = [1.0 - depth, SUPPLY * hit, SUPPLY * mask(found.gates, time), SUPPLY * mask(found.restores, time)]
-    return np.column_stack([value for column in columns for value in (time, column)])
+    columns = []
+    for on in (False, restore):
+        found = rate.events(table["time_s"], kinds, shapes, STEP, THRESHOLD, THRESHOLD, STRETCHER, on)
+        if on:
+            depth = rate.restored_depth(table["time_s"], kinds, shapes, STEP, found.restores, time.size)
+        else:
+            depth = rate.superpose(table["time_s"], kinds, shapes, STEP, 0.0, time.size)
+        hit = rate.comparator(depth, THRESHOLD, THRESHOLD)
+        if drop is not None:
+            index = int(np.searchsorted(time, found.edges[drop]))
+            hit[index:index + int(np.argmin(hit[index:]))] = False
+        columns.append([1.0 - depth, SUPPLY * hit, SUPPLY * mask(found.gates, time), SUPPLY * mask(found.restores, time)])
+    later = time >= switch
+    merged = [np.where(later, after, before) for before, after in zip(*columns)]
+    return np.column_stack([value for column in merged for value in (time, column)])
 
 
 def run_count(folder, restore, train=TRAIN):
@@ -80,13 +87,13 @@ class Count(unittest.TestCase):
         values = run_count(self.folder, False)
         self.assertEqual(values["count_error"], 0)
         self.assertEqual(values["gates_off"], 0)
-        # the two pile-ups give one edge each: 3 isolated and 3 in the train
-        self.assertEqual(values["edges_measured"], 6)
+        self.assertEqual(values["restores_measured"], 0)
+        # the two pile-ups give one edge each: 3 isolated and 5 in the train
+        self.assertEqual(values["edges_measured"], 8)
         self.assertAlmostEqual(values["quiet_us"], 1.0, delta=0.02)
         self.assertAlmostEqual(values["trip_mv"], 90.0, delta=1.0)
 
     def test_restore_mode_counts_every_edge(self):
-        self.write("rate_isolated.txt", channel(TRAIN, False, end=50e-6))
         self.write("rate_wave.txt", channel(TRAIN, True))
         values = run_count(self.folder, True)
         self.assertEqual(values["count_error"], 0)
@@ -94,10 +101,11 @@ class Count(unittest.TestCase):
         self.assertEqual(values["restores_off"], 0)
         self.assertEqual(values["restores_measured"], values["restores_predicted"])
         # each second hit of a pile-up now arrives after the restore and has an edge of its own
-        self.assertEqual(values["edges_measured"], 8)
+        self.assertEqual(values["edges_measured"], 10)
         self.assertAlmostEqual(values["restore_delay_us"], 0.72, delta=0.02)
         self.assertAlmostEqual(values["restore_width_us"], 0.41, delta=0.02)
         self.assertLess(values["tot_10kev_us"], 1.0)
+        self.assertGreater(values["tot_10kev_us"], 0.7)
 
     def test_missed_edge_counts(self):
         self.write("rate_wave.txt", channel(TRAIN, False, drop=4))
@@ -106,7 +114,12 @@ class Count(unittest.TestCase):
         self.assertEqual(values["count_error"], 1)
 
     def test_restore_mode_needs_the_whole_pulses(self):
-        self.write("rate_wave.txt", channel(TRAIN, True))
+        self.write("rate_wave.txt", channel(TRAIN, True, switch=0.0))
+        with self.assertRaises(MeasurementError):
+            run_count(self.folder, True)
+
+    def test_restore_mode_needs_restores(self):
+        self.write("rate_wave.txt", channel(TRAIN, False))
         with self.assertRaises(MeasurementError):
             run_count(self.folder, True)
 
@@ -141,14 +154,26 @@ class Restores(unittest.TestCase):
             with self.assertRaises(MeasurementError):
                 rate_count.agreeing(values, "widths")
 
-    def test_restore_off_its_delay_or_width_is_listed(self):
-        time = np.arange(0.0, 30e-6, STEP)
-        gate = mask([(1e-6, 4e-6), (11e-6, 14e-6), (21e-6, 24e-6)], time)
-        blr = mask([(1.72e-6, 2.13e-6), (12.5e-6, 12.91e-6), (21.72e-6, 21.73e-6)], time)
-        waves = {"time": time, "gate": SUPPLY * gate, "blr": SUPPLY * blr}
-        restores, off = rate_count.restores_off(waves, SUPPLY, 0.72e-6, 0.41e-6)
-        self.assertEqual(restores, 3)
+    def test_restore_off_the_median_is_listed(self):
+        time = np.arange(0.0, 50e-6, STEP)
+        gates = [(1e-6, 4e-6), (11e-6, 14e-6), (21e-6, 24e-6), (31e-6, 34e-6), (41e-6, 44e-6)]
+        restores = [(1.72e-6, 2.13e-6), (12.5e-6, 12.91e-6), (21.72e-6, 21.73e-6), (31.72e-6, 32.13e-6),
+                    (41.72e-6, 42.13e-6)]
+        waves = {"time": time, "gate": SUPPLY * mask(gates, time), "blr": SUPPLY * mask(restores, time)}
+        rows = rate_count.train_restores(waves, SUPPLY)
+        self.assertEqual(len(rows), 5)
+        delay, width, off = rate_count.restore_timing(rows)
+        self.assertAlmostEqual(delay, 0.72e-6, delta=2 * STEP)
+        self.assertAlmostEqual(width, 0.41e-6, delta=2 * STEP)
         np.testing.assert_allclose(off, [12.5e-6, 21.72e-6], atol=2 * STEP)
+        # the median holds whichever restores come first
+        delay, width, off = rate_count.restore_timing(rows[::-1])
+        self.assertAlmostEqual(delay, 0.72e-6, delta=2 * STEP)
+        self.assertEqual(len(off), 2)
+
+    def test_too_few_restores_fail(self):
+        with self.assertRaises(MeasurementError):
+            rate_count.restore_timing(np.array([[1e-6, 0.72e-6, 0.41e-6]]))
 
 
 class Gates(unittest.TestCase):

@@ -61,7 +61,7 @@ class Analysis(unittest.TestCase):
         frequency = np.geomspace(10.0, 100e6, 141)
         np.savetxt(os.path.join(self.folder, "output_noise.txt"), np.column_stack([frequency, np.full(141, 1e-18)]))
         np.savetxt(os.path.join(self.folder, "rate_gate.txt"), channel(TRAIN, False, end=50e-6))
-        np.savetxt(os.path.join(self.folder, "rate_blr.txt"), channel(TRAIN, True, end=50e-6))
+        np.savetxt(os.path.join(self.folder, "rate_blr.txt"), channel(TRAIN, True, end=50e-6, switch=0.0))
         self.settings = {"count_rates": np.geomspace(5e3, 1e6, 9), "count_hits": 400,
                          "level_rates": (0.0, 100e3), "duration": 0.4e-3}
 
