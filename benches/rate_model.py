@@ -12,7 +12,7 @@ sys.path.insert(0, os.getcwd())
 
 from benchlib import MeasurementError, check_levels, command_main, level_prints, printed_values, run_ngspice, signoff_paths  # noqa: E402
 from model import rate  # noqa: E402
-from rate_count import STEP as WAVE_STEP, Isolated, read_train, read_waves  # noqa: E402
+from rate_count import STEP as WAVE_STEP, Isolated, agreeing, read_train, read_waves  # noqa: E402
 
 LEAKAGE = 1e-9
 TRAIN = os.path.join("benches", "rate_train.csv")
@@ -139,8 +139,8 @@ def analyse(root, work, log, settings=None):
     whole = Isolated(read_waves(os.path.join(work, "rate_gate.txt")), arrivals, supply)
     restored = Isolated(read_waves(os.path.join(work, "rate_blr.txt")), arrivals, supply)
     delays, widths = restored.restore()
-    stretcher = rate.Stretcher(quiet=float(np.mean(whole.quiet())), delay=float(np.mean(delays)),
-                               width=float(np.mean(widths)))
+    stretcher = rate.Stretcher(quiet=agreeing(whole.quiet(), "quiet times"), delay=agreeing(delays, "restore delays"),
+                               width=agreeing(widths, "restore widths"))
     trip, release = float(np.mean(whole.trips)), float(np.mean(whole.releases))
     if release > trip:
         raise MeasurementError("hit released deeper than it tripped")
