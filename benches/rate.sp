@@ -33,12 +33,12 @@ chit hit 0 5f
 
 .save v(xchannel.sh) v(hit) v(xchannel.gate) v(xchannel.blr)
 
-* KLU, a longest step of 20 ns and a damped trapezoidal rule keep a run of the whole train
-* under 4 min of CPU. With the plain rule, or at 30 ns, a step that spans a switching of the
-* stretcher can flip its gate latch (gates that end before their restore, restores of 2 ns or
-* 0.8 us late), which a run at 10 ns does not show. KLU is safe here because the deck runs no
-* .noise.
-.options klu xmu=0.3
+* The longest step is 20 ns and the trapezoidal rule is damped, because a step that spans a
+* switching of the stretcher can flip its gate latch (gates that end before their restore,
+* restores of 2 ns or 0.8 us late). The plain rule at 20 ns and either rule at 30 ns show such
+* flips, a run at 10 ns does not. KLU is not used: its operating point needs source stepping and
+* starts sh 8 mV off the baseline, to return with the holder's millisecond time constant.
+.options xmu=0.3
 
 .control
 set num_threads=1
