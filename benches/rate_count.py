@@ -234,7 +234,7 @@ def count(folder, train_path, restore, supply):
     measured = Isolated(waves, arrivals, supply)
     if measured.blr_rises.size and between(measured.blr_rises, arrivals[0], arrivals[-1] + SHAPE_LENGTH).size:
         raise MeasurementError("the isolated hits ran with the restore on")
-    stretcher = rate.Stretcher(quiet=agreeing(measured.quiet(), "quiet times"))
+    stretcher = rate.with_quiet(agreeing(measured.quiet(), "quiet times"))
     trip, release = float(np.mean(measured.trips)), float(np.mean(measured.releases))
     if release > trip:
         raise MeasurementError(f"hit released {1e3 * (release - trip):.2f} mV deeper than it tripped")
@@ -266,6 +266,7 @@ def count(folder, train_path, restore, supply):
     print(f"trip_mv = {1e3 * trip:.2f}")
     print(f"release_mv = {1e3 * release:.2f}")
     print(f"quiet_us = {1e6 * stretcher.quiet:.4f}")
+    print(f"longest_us = {1e6 * stretcher.longest:.3f}")
     if restore:
         print(f"restore_delay_us = {1e6 * stretcher.delay:.4f}")
         print(f"restore_width_us = {1e6 * stretcher.width:.4f}")

@@ -139,8 +139,8 @@ def analyse(root, work, log, settings=None):
     whole = Isolated(read_waves(os.path.join(work, "rate_gate.txt")), arrivals, supply)
     restored = Isolated(read_waves(os.path.join(work, "rate_blr.txt")), arrivals, supply)
     delays, widths = restored.restore()
-    stretcher = rate.Stretcher(quiet=agreeing(whole.quiet(), "quiet times"), delay=agreeing(delays, "restore delays"),
-                               width=agreeing(widths, "restore widths"))
+    stretcher = rate.with_quiet(agreeing(whole.quiet(), "quiet times"))._replace(
+        delay=agreeing(delays, "restore delays"), width=agreeing(widths, "restore widths"))
     trip, release = float(np.mean(whole.trips)), float(np.mean(whole.releases))
     if release > trip:
         raise MeasurementError("hit released deeper than it tripped")

@@ -16,6 +16,15 @@ class Stretcher(NamedTuple):
     longest: float = 8.0e-6
 
 
+def with_quiet(quiet, stretcher=Stretcher()):
+    """Timer values with a measured quiet time and the longest gate scaled with it.
+
+    A train of separate hits never runs the longest-gate timer out, so its value follows
+    the quiet timer, which is built the same way, from their ratio at tt.
+    """
+    return stretcher._replace(quiet=quiet, longest=quiet * Stretcher().longest / Stretcher().quiet)
+
+
 class Events(NamedTuple):
     """Rising edges of hit, and the start and end of every gate G and every restore (s)."""
     edges: np.ndarray

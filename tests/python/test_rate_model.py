@@ -149,6 +149,12 @@ class Events(unittest.TestCase):
         self.assertEqual(found.edges.size, 1)
         self.assertAlmostEqual(found.gates[0, 1] - found.gates[0, 0], STRETCHER.longest, delta=2 * STEP)
 
+    def test_longest_gate_follows_the_quiet_time(self):
+        stretcher = rate.with_quiet(1.2e-6)
+        self.assertAlmostEqual(stretcher.longest, 9.6e-6, delta=1e-12)
+        self.assertAlmostEqual(stretcher.quiet, 1.2e-6, delta=1e-15)
+        self.assertEqual(stretcher.delay, rate.Stretcher().delay)
+
     def test_kind_without_shape_fails(self):
         with self.assertRaises(ValueError):
             rate.events([1e-6], [3], SHAPES, STEP, TRIP, RELEASE)
