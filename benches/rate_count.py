@@ -30,6 +30,10 @@ MINIMUM_RESTORES = 3
 # a train hit this long after the one before it stands for its energy in the restore mode
 QUIET_BEFORE = 10e-6
 
+# A hit that arrives during a restore leaves the share of its charge that the first stage has not
+# yet passed on, and gives a smaller pulse after the release when little of the restore is left.
+# The event model takes such a hit as lost, so an edge after that release is not judged.
+
 
 def read_train(path):
     try:
@@ -211,6 +215,18 @@ def match(predicted, measured, tolerance=TOLERANCE):
     return missed, extra
 
 
+def unjudged(extra, arrivals, restores, longest_over, tolerance=TOLERANCE):
+    """Extra edges that follow the release of a restore during which a hit arrived, and the count
+    of such hits; the window after the release is the longest time over threshold of the lines."""
+    arrivals = np.asarray(arrivals, dtype=float)
+    windows = [(end, end + longest_over + tolerance) for start, end in np.asarray(restores).reshape(-1, 2)
+               if np.any((arrivals >= start) & (arrivals < end))]
+    hits = sum(int(np.count_nonzero((arrivals >= start) & (arrivals < end)))
+               for start, end in np.asarray(restores).reshape(-1, 2))
+    kept = [edge for edge in extra if not any(low <= edge <= high for low, high in windows)]
+    return kept, hits
+
+
 def energy_label(energy):
     return f"{energy / 1e3:g}kev"
 
@@ -258,6 +274,8 @@ def count(folder, train_path, restore, supply):
              for alone, chosen in ((True, isolated), (False, ~isolated))]
     found = rate.Events(*(np.concatenate([part[index] for part in parts]) for index in range(3)))
     missed, extra = match(found.edges, measured.hit_rises)
+    judged, in_restores = unjudged(extra, train["time_s"][~isolated], found.restores,
+                                   max(fall - rise for rise, fall in zip(measured.rises, measured.falls)))
     late_gates = gates_off(found.gates, measured.gate_rises, measured.gate_falls)
 
     print(f"# {'restore' if restore else 'gate'} mode, {train['time_s'].size} hits")
@@ -283,12 +301,15 @@ def count(folder, train_path, restore, supply):
     for edge in missed:
         print(f"# predicted edge at {edge * 1e6:.4f} us not measured")
     for edge in extra:
-        print(f"# measured edge at {edge * 1e6:.4f} us not predicted")
+        print(f"# measured edge at {edge * 1e6:.4f} us not predicted"
+              + ("" if edge in judged else ", after the release of a restore that a hit arrived in; not judged"))
     print(f"edges_predicted = {found.edges.size}")
     print(f"edges_measured = {measured.hit_rises.size}")
+    print(f"hits_in_restores = {in_restores}")
+    print(f"edges_not_judged = {len(extra) - len(judged)}")
     print(f"edges_missed = {len(missed)}")
-    print(f"edges_extra = {len(extra)}")
-    print(f"count_error = {len(missed) + len(extra)}")
+    print(f"edges_extra = {len(judged)}")
+    print(f"count_error = {len(missed) + len(judged)}")
 
 
 def main(arguments=None):

@@ -531,6 +531,52 @@ restore on, delay code 1).
        the gate enabled. It prints both found codes and the gate's share
        during the restarted search.
 
+Steady state under 100 kHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make runs-rate-long``, first run at commit 903a8c0 (2026-12-22), 66.6 min
+of CPU::
+
+    signoff sim runs/runs.toml rate_long --corner tt
+
+.. list-table:: Level between pulses against time, gate on, tt (mean over each 0.5 ms)
+   :header-rows: 1
+
+   * - Time (ms)
+     - 0.5
+     - 1.0
+     - 1.5
+     - 2.0
+     - 2.5
+     - 3.0
+     - 3.5
+     - 4.0
+     - 4.5
+     - 5.0
+   * - level (mV)
+     - -0.07
+     - 0.28
+     - 0.92
+     - 1.29
+     - 1.57
+     - 1.72
+     - 2.04
+     - 2.35
+     - 2.41
+     - 2.21
+
+The level between pulses is read on 273 of the 511 hits (those after a gap
+of at least 6 us). It rises with the holder's time constant of about 1.5 ms
+and settles near 2.3 mV (mean of the last millisecond, 2.29 mV), away from
+the threshold, against the 61 mV that the ungated holder would give. The
+gate was high 28.5 % of the time. The rate model bench gives 3.18 mV at tt for
+the same rate in steady state (``rate_model.level_gate_mv``, with the
+shaper's noise, from the merge of the rate model at commit 0894cf9), 0.9 mV
+more than this noiseless transient. The transient is on its own noise-free
+pulses only and ends about three holder time constants after the train's
+start, and the model draws its own Poisson train, so the two agree in size
+but not closely; the cause of the difference was not traced.
+
 Leakage step in restore mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -220,5 +220,22 @@ class Timers(unittest.TestCase):
         self.assertAlmostEqual(self.isolated(3.0e-6, 2.0e-6).quiet()[0], 1e-6, delta=2 * STEP)
 
 
+class Unjudged(unittest.TestCase):
+
+    RESTORES = [(10e-6, 10.4e-6), (30e-6, 30.4e-6)]
+
+    def test_edge_after_a_restore_with_a_hit_is_not_judged(self):
+        kept, hits = rate_count.unjudged([11e-6], [9.2e-6, 10.2e-6], self.RESTORES, 2.6e-6)
+        self.assertEqual((kept, hits), ([], 1))
+
+    def test_edge_after_a_restore_without_a_hit_is_judged(self):
+        kept, hits = rate_count.unjudged([31e-6], [9.2e-6, 10.2e-6], self.RESTORES, 2.6e-6)
+        self.assertEqual((kept, hits), ([31e-6], 1))
+
+    def test_edge_beyond_the_window_is_judged(self):
+        kept, _ = rate_count.unjudged([14e-6], [10.2e-6], self.RESTORES, 2.6e-6)
+        self.assertEqual(kept, [14e-6])
+
+
 if __name__ == "__main__":
     unittest.main()
