@@ -122,6 +122,24 @@ def read_columns(path, columns, least_rows=2):
     return np.array(rows).T
 
 
+def read_table(path, header, least_rows=2):
+    """The columns of a CSV file with the given header, as arrays."""
+    reader = csv.reader(io.StringIO(read_text(path)))
+    found = next(reader, None)
+    if found is None or [field.strip() for field in found] != header:
+        raise InputError(f"{path} does not start with the header {','.join(header)}")
+    rows = []
+    for fields in reader:
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise InputError(f"{path}:{reader.line_num}: {len(fields)} fields where {len(header)} are expected")
+        rows.append([parse_number(field.strip(), path, reader.line_num) for field in fields])
+    if len(rows) < least_rows:
+        raise InputError(f"{path} has too few rows ({len(rows)}, at least {least_rows} needed)")
+    return np.array(rows).T
+
+
 def read_values(path):
     """The rows of values.csv as (row, where, value, unit)."""
     reader = csv.reader(io.StringIO(read_text(path)))
@@ -315,6 +333,62 @@ def read_trimmed_offset(run):
     return np.array(samples), -1e3 * residuals
 
 
+def read_rate_curves(run):
+    """Counted against true rate and level against rate from the rate model bench at every corner,
+    and the rate bench's train at every corner: its true rate and the edges it counted."""
+    curves, points = {}, {}
+    for corner in CORNERS:
+        folder = os.path.join(run, "rate_model", corner)
+        counted = read_table(os.path.join(folder, "rate_counted.csv"),
+                             ["true_rate_hz", "counted_gate_hz", "counted_blr_hz", "paralyzable_hz"])
+        level = read_table(os.path.join(folder, "rate_level.csv"),
+                           ["rate_hz", "level_gate_mv", "level_blr_mv", "ripple_gate_mv", "ripple_blr_mv"])
+        curves[corner] = (counted, level)
+        for mode, label in ((0, "gate"), (1, "blr")):
+            path = os.path.join(run, "rate", f"{corner}_blr_mode_{mode}.0", "post.log")
+            figures = read_figures(path, ("edges_measured", "edges_predicted"))
+            points[(corner, label)] = figures["edges_measured"]
+    train = read_table(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "rate_train.csv"),
+                       ["time_s", "energy_ev", "electrons", "isolated"])
+    chosen = train[3] == 0
+    times = train[0][chosen]
+    duration = float(times[-1] - times[0]) * len(times) / max(len(times) - 1, 1)
+    return curves, points, len(times), duration, int(np.count_nonzero(train[3] == 1))
+
+
+def plot_rate_counted(inputs, folder):
+    curves, points, hits, duration, isolated = inputs
+    figure, axes = new_figure()
+    counted, _ = curves["tt"]
+    axes.plot(1e-3 * counted[0], 1e-3 * counted[0], color="grey", linewidth=0.8, label="no loss")
+    axes.plot(1e-3 * counted[0], 1e-3 * counted[1], label="model, gate, tt")
+    axes.plot(1e-3 * counted[0], 1e-3 * counted[2], label="model, restore, tt")
+    true_rate = hits / duration
+    for label, marker in (("gate", "o"), ("blr", "s")):
+        # the isolated hits ahead of the train give one edge each and are left out
+        counts = [points[(corner, label)] - isolated for corner in CORNERS]
+        axes.plot([1e-3 * true_rate] * len(counts), [1e-3 * count / duration for count in counts], marker,
+                  fillstyle="none", label=f"rate bench, {'restore' if label == 'blr' else 'gate'}, 4 corners")
+    axes.set_xlabel("true rate (kHz)")
+    axes.set_ylabel("counted rate (kHz)")
+    axes.legend(fontsize=8)
+    return (save(figure, folder, "rate_counted.png"),
+            f"model curves at tt, rate bench points from a train of {hits} hits")
+
+
+def plot_rate_level(inputs, folder):
+    curves = inputs[0]
+    figure, axes = new_figure()
+    for corner, style in zip(CORNERS, LINE_STYLES):
+        _, level = curves[corner]
+        axes.plot(1e-3 * level[0], level[1] - level[1][0], style, color="C0", label=f"gate, {corner}")
+        axes.plot(1e-3 * level[0], level[2] - level[2][0], style, color="C1", label=f"restore, {corner}")
+    axes.set_xlabel("rate of 2200 e hits (kHz)")
+    axes.set_ylabel("level between pulses (mV)")
+    axes.legend(fontsize=7, ncol=2)
+    return save(figure, folder, "rate_level.png"), "model curves at four corners"
+
+
 # plots
 
 def new_figure():
@@ -460,6 +534,8 @@ PLOTS = [
     ("scurves", read_model_figures, plot_scurves),
     ("spectrum", read_model_figures, plot_spectrum),
     ("trimmed_offset", read_trimmed_offset, plot_trimmed_offset),
+    ("rate_counted", read_rate_curves, plot_rate_counted),
+    ("rate_level", read_rate_curves, plot_rate_level),
 ]
 
 

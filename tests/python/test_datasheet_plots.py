@@ -108,5 +108,35 @@ class Leakage(unittest.TestCase):
             datasheet_plots.enc_against_leakage(1e-9, figures)
 
 
+class RateTable(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = os.path.join(self.folder.name, "rate.csv")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, text):
+        with open(self.path, "w") as handle:
+            handle.write(text)
+
+    def test_columns_read(self):
+        self.write("rate_hz,level_mv\n1e4,0.5\n1e5,2.5\n")
+        rates, levels = datasheet_plots.read_table(self.path, ["rate_hz", "level_mv"])
+        self.assertEqual(list(rates), [1e4, 1e5])
+        self.assertEqual(list(levels), [0.5, 2.5])
+
+    def test_wrong_header_fails(self):
+        self.write("level_mv,rate_hz\n0.5,1e4\n2.5,1e5\n")
+        with self.assertRaises(datasheet_plots.InputError):
+            datasheet_plots.read_table(self.path, ["rate_hz", "level_mv"])
+
+    def test_garbled_row_fails(self):
+        self.write("rate_hz,level_mv\n1e4,0.5\n1e5,x\n")
+        with self.assertRaises(datasheet_plots.InputError):
+            datasheet_plots.read_table(self.path, ["rate_hz", "level_mv"])
+
+
 if __name__ == "__main__":
     unittest.main()
