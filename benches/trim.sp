@@ -17,7 +17,9 @@ chit hit 0 5f
 
 .control
 set num_threads=1
-tran 5n 66u 0 20n
+* a 50 ns longest step gave the same offsets as 20 ns to 1 uV on four samples at tt, and 34 s of
+* CPU a sample
+tran 10n 66u 0 50n
 meas tran tdone when v(done)={vdd/2} rise=1
 if tdone > 31u
   echo "error: the search had not finished before the ramp"

@@ -36,13 +36,13 @@ NOMINAL_LEAKAGE = 1e-9
 LOW_LEAKAGE = 1e-10
 LEAKAGE_AXIS = (1e-11, 2e-9)
 FEEDBACK_CURRENT_TOLERANCE = 0.05
-# the leakage scaling against the model's own run at 0.1 nA
-LOW_LEAKAGE_TOLERANCE = 0.03
 
 SILICON_CHANNELS = 2000
 SILICON_SEED = 1
 SILICON_RMS_TOLERANCE = 0.05
 TRIMMED_LIMIT_MV = 6.0
+
+RATE_AXIS_KHZ = 500.0
 
 FIGURE_SIZE = (6.4, 4.0)
 RESOLUTION = 100
@@ -53,7 +53,7 @@ LINE_STYLES = ("-", "--", "-.", ":")
 
 SCURVE_FIGURES = tuple(f"scurve_{energy}kev_{kind}_mv" for energy in LINES_KEV for kind in ("mid", "sigma"))
 POSITIVE_FIGURES = ("enc_model_e", "gain_uv_per_e", "untrimmed_sigma_mv") + SCURVE_FIGURES
-MODEL_FIGURES = ("enc_strip_e", "enc_feedback_e", "enc_copies_e", "enc_low_model_e",
+MODEL_FIGURES = ("enc_low_model_e",
                  "feedback_current_na", "clamp_leakage_pa", "silicon_trimmed_rms_mv") + POSITIVE_FIGURES
 PEAKING_FIGURES = tuple(pattern.format(code) for code in PEAKING_CODES
                         for pattern in ("peaking_code{}_us", "enc_code{}_model_e", "enc_code{}_transistors_e"))
@@ -124,7 +124,8 @@ def read_columns(path, columns, least_rows=2):
 
 def read_table(path, header, least_rows=2):
     """The columns of a CSV file with the given header, as arrays."""
-    reader = csv.reader(io.StringIO(read_text(path)))
+    text = "".join(line for line in read_text(path).splitlines(True) if not line.startswith("#"))
+    reader = csv.reader(io.StringIO(text))
     found = next(reader, None)
     if found is None or [field.strip() for field in found] != header:
         raise InputError(f"{path} does not start with the header {','.join(header)}")
@@ -254,27 +255,20 @@ def read_pulse_shapes(run):
 
 
 def enc_against_leakage(leakage, figures):
-    """Model ENC (e rms) at a strip leakage (A): the strip, feedback and pole-zero copy terms scale
-    with the square root of the current they carry, and the rest of the 1 nA total stays."""
-    clamps = 1e-12 * figures["clamp_leakage_pa"]
-    scale = np.sqrt(leakage / NOMINAL_LEAKAGE)
-    strip = figures["enc_strip_e"] * scale
-    feedback = figures["enc_feedback_e"] * np.sqrt((leakage + clamps) / (NOMINAL_LEAKAGE + clamps))
-    copies = figures["enc_copies_e"] * scale
-    fixed = figures["enc_model_e"] ** 2 - sum(figures[name] ** 2
-                                              for name in ("enc_strip_e", "enc_feedback_e", "enc_copies_e"))
-    if fixed < 0:
-        raise InputError("the leakage terms add up to more than enc_model_e")
-    return np.sqrt(strip ** 2 + feedback ** 2 + copies ** 2 + fixed)
+    """Model ENC (e rms) at a strip leakage (A): ENC^2 = a I + b through the model's own figures at
+    1 nA and 0.1 nA, since every parallel term grows with the current and the rest stays."""
+    high, low = figures["enc_model_e"] ** 2, figures["enc_low_model_e"] ** 2
+    slope = (high - low) / (NOMINAL_LEAKAGE - LOW_LEAKAGE)
+    fixed = high - slope * NOMINAL_LEAKAGE
+    if slope <= 0 or fixed < 0:
+        raise InputError("the model's ENC does not grow with the leakage from a positive floor")
+    return np.sqrt(slope * np.asarray(leakage, dtype=float) + fixed)
 
 
 def read_enc_leakage(run):
     path = model_log(run, "tt")
     figures = read_model_figures(run)
-    low = float(enc_against_leakage(LOW_LEAKAGE, figures))
-    if abs(low / figures["enc_low_model_e"] - 1.0) > LOW_LEAKAGE_TOLERANCE:
-        raise InputError(f"{path}: the scaled terms give {low:.2f} e at 0.1 nA, the model's own run "
-                         f"{figures['enc_low_model_e']:.2f} e")
+    enc_against_leakage(NOMINAL_LEAKAGE, figures)
 
     # the scaling holds only while the feedback carries the strip's and clamps' leakage alone
     feedback = 1e-9 * figures["feedback_current_na"]
@@ -345,7 +339,12 @@ def read_rate_curves(run):
                            ["rate_hz", "level_gate_mv", "level_blr_mv", "ripple_gate_mv", "ripple_blr_mv"])
         curves[corner] = (counted, level)
         for mode, label in ((0, "gate"), (1, "blr")):
-            path = os.path.join(run, "rate", f"{corner}_blr_mode_{mode}.0", "post.log")
+            # signoff sim names the folder with the parameter's value as given, signoff run as an integer
+            names = [f"{corner}_blr_mode_{mode}", f"{corner}_blr_mode_{mode}.0"]
+            found = [name for name in names if os.path.isdir(os.path.join(run, "rate", name))]
+            if len(found) != 1:
+                raise InputError(f"{os.path.join(run, 'rate')} holds {len(found)} folders for {corner} in mode {mode}")
+            path = os.path.join(run, "rate", found[0], "post.log")
             figures = read_figures(path, ("edges_measured", "edges_predicted"))
             points[(corner, label)] = figures["edges_measured"]
     train = read_table(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "rate_train.csv"),
@@ -369,6 +368,8 @@ def plot_rate_counted(inputs, folder):
         counts = [points[(corner, label)] - isolated for corner in CORNERS]
         axes.plot([1e-3 * true_rate] * len(counts), [1e-3 * count / duration for count in counts], marker,
                   fillstyle="none", label=f"rate bench, {'restore' if label == 'blr' else 'gate'}, 4 corners")
+    axes.set_xlim(0.0, RATE_AXIS_KHZ)
+    axes.set_ylim(0.0, RATE_AXIS_KHZ / 2)
     axes.set_xlabel("true rate (kHz)")
     axes.set_ylabel("counted rate (kHz)")
     axes.legend(fontsize=8)

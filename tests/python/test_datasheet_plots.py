@@ -90,22 +90,16 @@ class Parsing(unittest.TestCase):
 
 class Leakage(unittest.TestCase):
 
-    def test_terms_scale_with_leakage(self):
-        figures = {"enc_strip_e": 80.0, "enc_feedback_e": 60.0, "enc_copies_e": 0.0, "enc_model_e": 100.0,
-                   "clamp_leakage_pa": 0.0}
-        self.assertAlmostEqual(datasheet_plots.enc_against_leakage(1e-9, figures), 100.0)
-        self.assertAlmostEqual(datasheet_plots.enc_against_leakage(0.25e-9, figures), 50.0)
+    def test_line_through_both_model_figures(self):
+        figures = {"enc_model_e": 100.0, "enc_low_model_e": math.sqrt(0.1 * 9000.0 + 1000.0)}
+        self.assertAlmostEqual(float(datasheet_plots.enc_against_leakage(1e-9, figures)), 100.0)
+        self.assertAlmostEqual(float(datasheet_plots.enc_against_leakage(0.1e-9, figures)),
+                               figures["enc_low_model_e"])
+        self.assertAlmostEqual(float(datasheet_plots.enc_against_leakage(0.0, figures)), math.sqrt(1000.0))
 
-    def test_fixed_terms_stay(self):
-        figures = {"enc_strip_e": 60.0, "enc_feedback_e": 0.0, "enc_copies_e": 0.0, "enc_model_e": 100.0,
-                   "clamp_leakage_pa": 0.0}
-        self.assertAlmostEqual(datasheet_plots.enc_against_leakage(0.25e-9, figures), math.sqrt(30.0 ** 2 + 80.0 ** 2))
-
-    def test_terms_beyond_the_total_fail(self):
-        figures = {"enc_strip_e": 80.0, "enc_feedback_e": 80.0, "enc_copies_e": 0.0, "enc_model_e": 100.0,
-                   "clamp_leakage_pa": 0.0}
+    def test_falling_enc_fails(self):
         with self.assertRaises(datasheet_plots.InputError):
-            datasheet_plots.enc_against_leakage(1e-9, figures)
+            datasheet_plots.enc_against_leakage(1e-9, {"enc_model_e": 60.0, "enc_low_model_e": 70.0})
 
 
 class RateTable(unittest.TestCase):
