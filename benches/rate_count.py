@@ -48,16 +48,22 @@ def read_train(path):
     return table
 
 
-def read_waves(path):
-    """wrdata columns, time and value for each of sh, hit, gate and blr."""
+def read_numbers(path, columns, least_rows):
+    """A wrdata file of finite numbers in the given number of columns."""
     if not os.path.isfile(path):
         raise MeasurementError(f"{os.path.basename(path)} was not written")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasurementError(f"{os.path.basename(path)} is not numeric: {error}") from None
-    if data.shape[1] != 2 * len(SIGNALS) or data.shape[0] < 100 or not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{os.path.basename(path)} has {data.shape} values, not finite pairs of {len(SIGNALS)}")
+    if data.shape[1] != columns or data.shape[0] < least_rows or not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{os.path.basename(path)} has {data.shape} values, not {columns} finite columns")
+    return data
+
+
+def read_waves(path):
+    """wrdata columns, time and value for each of sh, hit, gate and blr."""
+    data = read_numbers(path, 2 * len(SIGNALS), 100)
     time = data[:, 0]
     if np.any(np.diff(time) < 0.0) or any(not np.array_equal(time, data[:, 2 * k]) for k in range(len(SIGNALS))):
         raise MeasurementError(f"{os.path.basename(path)} has no common rising time column")

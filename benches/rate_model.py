@@ -12,7 +12,7 @@ sys.path.insert(0, os.getcwd())
 
 from benchlib import MeasurementError, check_levels, command_main, level_prints, printed_values, run_ngspice, signoff_paths  # noqa: E402
 from model import rate  # noqa: E402
-from rate_count import STEP as WAVE_STEP, Isolated, agreeing, read_train, read_waves  # noqa: E402
+from rate_count import STEP as WAVE_STEP, Isolated, agreeing, read_numbers, read_train, read_waves  # noqa: E402
 
 LEAKAGE = 1e-9
 TRAIN = os.path.join("benches", "rate_train.csv")
@@ -67,14 +67,7 @@ def model_deck(root, header, netlist):
 
 
 def read_pairs(path):
-    if not os.path.isfile(path):
-        raise MeasurementError(f"{os.path.basename(path)} was not written")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{os.path.basename(path)} is not numeric: {error}") from None
-    if data.shape[1] != 2 or data.shape[0] < 50 or not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{os.path.basename(path)} has {data.shape} values")
+    data = read_numbers(path, 2, 50)
     return data[:, 0], data[:, 1]
 
 
