@@ -29,7 +29,7 @@ Block diagram
                                                                    blr_enable, delay[1:0]
                                        clk, rst_n, cfg_shift, cfg_in, cfg_out -> trim_search
 
-The input pad and the CSA are drawn (figure 8), and every electrical figure
+The input pad and the CSA are drawn (figure 10), and every electrical figure
 below that involves them comes from their extracted netlist (capacitance
 only), with the shaper, the trim DAC, the discriminator and the pulse
 stretcher on their transistor schematics.
@@ -148,6 +148,63 @@ search bias its majority and lift the baseline that it trims against
 A threshold scan within about 2 sigma of the noise must run with the gate
 and BLR off (bits 41 and 42 clear), because gates started by noise
 crossings pull the level toward the threshold.
+
+Modes and count rate
+--------------------
+
+The baseline holder is a linear integrator with a time constant of 0.9 to
+2.0 ms (rate model bench). Left alone it would hold the mean of ``sh`` at
+``vbl``, so that 100 kHz of nominal hits would lift the level between pulses
+by about 61 mV. The pulse stretcher therefore gates it: while ``gate`` is
+high the holder's input is parked on ``vbl`` and the integrator holds. In the
+baseline restorer mode the stretcher also drives ``blr``, which holds both
+shaper stages at the baseline for a set time shortly after each crossing,
+and so cuts the pulse and its time over threshold.
+
+The stretcher works from ``hit`` alone, asynchronously, with timers made of
+mirrored fractions of ``ib_stretch`` into MIM capacitors:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60 20
+
+   * - Timer or latch
+     - Rule
+     - Value at tt
+   * - quiet
+     - runs while ``hit`` and the restore are low, cleared when either is high
+     - 1.0 us
+   * - armed
+     - set once quiet has run out, cleared when a gate starts
+     -
+   * - gate
+     - starts when ``hit`` rises while armed; ends once quiet has run out
+       again, or after the longest gate
+     - longest 8 us
+   * - restore
+     - one for each gate, starting a delay after the gate, for a set width
+     - delay code 0 to 3: 0.32, 0.72, 1.13, 1.53 us; width 0.41 us
+
+``gate`` is high while the gate enable, ``counting`` and the gate latch are
+all high, and ``blr`` while the BLR enable, ``counting`` and the restore are.
+A second hit during a gate extends it but gets no restore of its own. A hit
+that arrives during a restore is lost, or, when little of the restore is
+left, gives a smaller pulse after it. A baseline that lies under the
+threshold, for example after a step of the strip leakage, gives one long
+``hit``: the gate runs out after 8 us and is not started again until ``hit``
+has been low for the quiet time, so the holder sees the error and corrects
+it (3.7 to 6.5 ms for a step from 0 to 1 nA in the long runs).
+
+A restore leaves a bump on the far side of the baseline, the pole-zero
+network's tail that stage 2 shows after its release: 4.6 to 23.6 mV after a
+10 keV hit (mode bench). It never crosses the threshold.
+
+Power-up and searches: ``rst`` is high while the configuration is loaded,
+the first search runs after ``rst`` falls, and every search, also a retrim,
+runs with the beam off and ``vthr`` at ``vbl``. The gate and the restore act
+only while the channel counts (after ``done``, or with a forced code), so no
+search holds the holder, which must follow a new peaking code or a changed
+leakage before it.
 
 Configuration register
 ----------------------
@@ -276,13 +333,15 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from the CI sign-off run ``signoff run
-signoff/channel.toml`` at commit 867ceda, with the input pad and the CSA on
+signoff/channel.toml`` at commit 9c1aa13, with the input pad and the CSA on
 their extracted netlist (capacitance only) and the other cells on their
 transistor schematics. signoff's own table labels these figures "on the
 schematic" for that reason. The model figures come from the Python model
-run by the same sign-off (the model bench). The strip is 1.5 pF with 1 nA
-of leakage unless stated. Limits are the specification's; rows marked
-"stretch" gate nothing, and rows marked "own" are the project's.
+run by the same sign-off (the model bench and the rate model bench). The
+strip is 1.5 pF with 1 nA of leakage unless stated. Every bench runs with
+the gate enabled, the register's reset value, and the restore off unless
+stated. Limits are the specification's; rows marked "stretch" gate nothing,
+and rows marked "own" are the project's.
 
 .. list-table::
    :header-rows: 1
@@ -298,19 +357,19 @@ of leakage unless stated. Limits are the specification's; rows marked
    * - ENC, 1 nA (e rms)
      - at most 150
      - 133.9
-     - 126.1
+     - 126.2
      - 137.2
      - 136.2
      - extracted
    * - ENC, 0.1 nA (e rms, stretch)
      - at most 80
      - 64.4
-     -
-     -
-     -
+     - 
+     - 
+     - 
      - extracted
    * - peaking code chosen
-     -
+     - 
      - 2
      - 0
      - 0
@@ -318,38 +377,38 @@ of leakage unless stated. Limits are the specification's; rows marked
      - extracted
    * - shaper peak, 2200 e (mV)
      - 200 to 500
-     - 330.7
-     - 283.5
-     - 290.7
-     - 377.3
+     - 330.5
+     - 283.3
+     - 290.5
+     - 377.2
      - extracted
    * - peaking time (us)
      - 0.8 to 1.3
-     - 1.059
-     - 0.980
-     - 1.039
-     - 0.979
+     - 1.055
+     - 0.986
+     - 1.043
+     - 0.976
      - extracted
    * - baseline 8 us after a hit (mV)
      - at most 5
      - 0.20
-     - 0.37
+     - 0.38
      - 0.03
      - 0.50
      - extracted
    * - undershoot (% of peak)
      - at most 5
-     - 0.003
+     - 0.000
      - 0.000
      - 0.010
-     - 0.009
+     - 0.006
      - extracted
    * - power, idle (mW)
      - at most 1.7
-     - 1.323
-     -
-     -
-     -
+     - 1.345
+     - 
+     - 
+     - 
      - extracted
    * - trim range each side (mV)
      - at least 60
@@ -367,24 +426,24 @@ of leakage unless stated. Limits are the specification's; rows marked
      - schematic (DAC)
    * - untrimmed offset inside the range, least of 20 samples (mV)
      - at least 0
-     - 48.7
-     -
-     -
-     -
+     - 54.7
+     - 
+     - 
+     - 
      - extracted
    * - offset after trim, worst of 20 samples (mV)
      - at most 6 (3 stretch)
      - 1.29
-     -
-     -
-     -
+     - 
+     - 
+     - 
      - extracted
    * - signed offset after trim, mean of 20 samples (mV, own)
      - within 0.488
-     - 0.19
-     -
-     -
-     -
+     - 0.39
+     - 
+     - 
+     - 
      - extracted
    * - hits missed or counted twice
      - 0
@@ -393,19 +452,19 @@ of leakage unless stated. Limits are the specification's; rows marked
      - 0
      - 0
      - extracted
-   * - smallest phase margin of any loop (deg)
+   * - smallest phase margin of any loop, restore state included (deg)
      - at least 60
-     - 70.2
+     - 69.9
      - 67.6
-     - 70.7
-     - 68.3
+     - 69.6
+     - 65.3
      - extracted
    * - start-up to the baseline within 2 mV (ms)
      - at most 10
-     - 1.04
+     - 1.56
      - 2.53
-     - 6.22
-     - 3.38
+     - 6.23
+     - 3.37
      - extracted
    * - saturation margin of every tail, mirror, load (mV, own)
      - at least 50
@@ -414,41 +473,132 @@ of leakage unless stated. Limits are the specification's; rows marked
      - 67.1
      - 56.6
      - extracted
-   * - model ENC against transistors (%)
-     - at most 15
+   * - time over threshold, 10 keV, restore on, delay code 1 (us, own)
+     - at most 1.3
+     - 0.85
+     - 0.88
+     - 0.97
+     - 0.81
+     - extracted
+   * - time over threshold, 10 keV, gate only (us)
+     - 
+     - 2.60
+     - 2.30
+     - 2.41
+     - 2.47
+     - extracted
+   * - restore delay, code 1 (us)
+     - 
+     - 0.72
+     - 0.78
+     - 0.87
+     - 0.68
+     - extracted
+   * - bump after a restore, 10 keV, far side of the baseline (mV)
+     - 
+     - 13.3
+     - 6.2
+     - 5.6
+     - 23.6
+     - extracted
+   * - edges of a baseline pushed under the threshold, restore on (own)
+     - at most 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - extracted
+   * - rate bench, hits missed or extra, gate / restore (own)
+     - 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - extracted
+   * - level between pulses at 100 kHz, gate only (mV, own)
+     - at most 5
+     - 3.18
      - 2.98
-     -
-     - 3.54
-     -
+     - 2.19
+     - 3.60
+     - model
+   * - level between pulses at 100 kHz, restore on (mV, own)
+     - at most 5
+     - 0.47
+     - 1.39
+     - 0.71
+     - 1.65
+     - model
+   * - true rate at 10 % loss, gate only (kHz)
+     - 
+     - 39.1
+     - 43.9
+     - 42.1
+     - 41.3
+     - model
+   * - true rate at 10 % loss, restore on (kHz)
+     - 
+     - 68.0
+     - 64.5
+     - 58.6
+     - 72.5
+     - model
+   * - model ENC against transistors, 1 nA (%)
+     - at most 15 (5 own)
+     - 0.01
+     - 
+     - 0.08
+     - 
+     - model
+   * - model ENC against transistors, 0.1 nA (%, own)
+     - at most 5
+     - 0.13
+     - 
+     - 0.24
+     - 
      - model
    * - model ENC (e rms)
-     -
-     - 129.9
-     -
-     - 132.3
-     -
+     - 
+     - 133.9
+     - 
+     - 137.3
+     - 
      - model
    * - trimmed offset in silicon, share beyond 6 mV (%)
-     -
-     - 0.40
-     -
-     - 0.10
-     -
+     - 
+     - 0.25
+     - 
+     - 0.15
+     - 
      - model
    * - trimmed offset in silicon, rms (mV)
-     -
-     - 1.92
-     -
-     - 1.72
-     -
+     - 
+     - 1.90
+     - 
+     - 1.74
+     - 
      - model
+   * - feedback resistance seen from ``out`` (MOhm)
+     - 
+     - 34.1
+     - 
+     - 39.4
+     - 
+     - model
+   * - CSA decay, model / transistors (us)
+     - 
+     - 1.71 / 2.00
+     - 
+     - 2.27 / 2.65
+     - 
+     - model, extracted
 
 The trim rows run 20 fixed-seed mismatch samples at tt with the search in
 the loop; every other row runs without mismatch. The peaking code is chosen
 by each bench at its corner, as it is per part at test. The logic's rows
 have no analog corner: the logic bench gives 0 failures and 0 unknown
 outputs after reset, and the stock flow gives a worst setup slack of
-99.38 ns, a worst hold slack of 0.215 ns over ss_100C_1v60 and ff_n40C_1v95
+99.38 ns, a worst hold slack of 0.218 ns over ss_100C_1v60 and ff_n40C_1v95
 with a 5 % derate, and 0 routing violations.
 
 The channel is specified for a strip leakage of 0.1 to 1 nA. Below 30 pA the
@@ -464,16 +614,30 @@ The Python model (``model/``) computes the ENC from the ENC equation with the
 channel's own charge transfer at the corner, measured by an AC analysis,
 and parameters from block simulations at the same corner: the input
 device's g_m, white noise and flicker coefficient, the feedback stack's
-resistance and noise spectrum, the pad's capacitance and clamp leakage, and
-C_T. It leaves out the CSA's current source, its bias chain and the shaper
-(about 32 e together at tt), so it reads 3.0 % (tt) and 3.5 % (ss_hot) below
-the transistors. The offset spreads of the shaper baseline (2.7 mV) and of
-the discriminator (4.5 mV) come from 16 mismatch samples of each at tt, and
-give an untrimmed spread of 5.2 mV against a trim range of 61 mV. The
-trimmed offset in silicon is the start-up search at 151 samples 4 us apart,
-run on 2000 channels in noise drawn with the autocorrelation of the
-channel's output noise spectrum. With 151 samples on consecutive clocks the
-share beyond 6 mV would be 5.1 % at tt.
+resistance and noise spectrum, the pad's capacitance and clamp leakage, the
+CSA's current source and bias chain, the pole-zero copies, the shaper's own
+noise, and C_T. It agrees with the transistors within 0.3 % at 1 nA and
+0.1 nA, at tt and ss_hot (``doc/model.rst``). The feedback stack's
+resistance seen from ``out`` (34.1 MOhm at tt) predicts a CSA decay of
+1.71 us against 2.00 us measured, 15 % short, because ``vgf`` follows
+``out`` by about a third during the return and the model holds it. The
+offset spreads of the shaper baseline (2.4 mV) and of the discriminator
+(4.5 mV) come from 16 mismatch samples of each at tt, and give an untrimmed
+spread of 5.1 mV against a trim range of 61 mV. The trimmed offset in
+silicon is the start-up search at 151 samples 4 us apart, run on 2000
+channels in noise drawn with the autocorrelation of the channel's output
+noise spectrum. With 151 samples on consecutive clocks the share beyond
+6 mV would be 5.3 % at tt.
+
+The rate model (``model/rate.py``) runs an event model of the channel:
+single-hit pulses at ``sh`` simulated at the corner are superposed, the
+stretcher's rules cut them at each restore with its simulated timers, and a
+linear holder with its simulated time constant integrates the ungated
+difference from the baseline in noise of the shaper's spectrum. It gives the
+level between pulses and the counted rate against the true rate. A 5 ms
+transistor run at 100 kHz (long runs) settled at 2.3 mV at tt, against the
+model's 3.2 mV.
+
 
 Curves
 ------
@@ -485,9 +649,9 @@ Curves
 
 .. figure:: datasheet/enc_leakage.png
 
-   Figure 2. ENC against strip leakage at tt. The model curve scales the
-   strip, feedback and pole-zero copy terms with the leakage and keeps the
-   rest; the points are the transistors' ENC at 1 nA and 0.1 nA.
+   Figure 2. ENC against strip leakage at tt. The model curve is ENC^2 = a I
+   + b through the model's figures at 1 nA and 0.1 nA; the points are the
+   transistors' ENC there.
 
 .. figure:: datasheet/enc_peaking.png
 
@@ -515,9 +679,20 @@ Curves
    transistor channel (3 samples a bit, no device noise) and the model's
    2000 channels in noise at the default 151 samples 4 us apart.
 
+.. figure:: datasheet/rate_counted.png
+
+   Figure 8. Counted against true rate at tt from the rate model, gate only
+   and restore on, with the rate bench's 30-hit trains on the transistors
+   at the four corners.
+
+.. figure:: datasheet/rate_level.png
+
+   Figure 9. Level between pulses against the rate of 2200 e hits, gate
+   only and restore on, at the four corners (rate model).
+
 .. figure:: layout/csa.png
 
-   Figure 8. Layout of the CSA (74.4 by 555.4 um); the input pad
+   Figure 10. Layout of the CSA (74.4 by 555.4 um); the input pad
    (75.0 by 78.5 um) is in ``layout/input_pad.png``.
 
 The curves are drawn by ``tools/datasheet_plots.py`` from the run folder of

@@ -104,33 +104,33 @@ the model bench's terms.
      - 0.9 / 6.2
    * - input device, white
      - 28.3 (white and flicker)
-     - 20.0
+     - 20.9
      - 32.1 (white and flicker)
-     - 23.6
+     - 24.5
      -
    * - input device, flicker
      -
-     - 19.0
+     - 19.8
      -
-     - 20.6
+     - 21.5
      -
    * - CSA current source
      - 24.5
-     - not modelled
+     - 25.5
      - 27.5
-     - not modelled
+     - 28.9
      -
    * - CSA bias chain and resistors
      - 11.4
-     - not modelled
+     - 6.5
      - 12.3
-     - not modelled
+     - 5.3
      -
    * - shaper (Mp, Rs, holder, stages)
      - 17.4
-     - not modelled
+     - 16.9
      - 20.3
-     - not modelled
+     - 19.8
      -
    * - cascodes, DAC, discriminator, bench sources
      - 2.5
@@ -140,9 +140,9 @@ the model bench's terms.
      -
    * - total
      - 133.9
-     - 129.9
+     - 133.9
      - 137.2
-     - 132.3
+     - 137.3
      - 133.0 / 133.0
 
 The parallel terms dominate, as they must at 1 nA: the strip and the

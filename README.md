@@ -8,7 +8,9 @@ device feeds a pole-zero network and a CR-RC2 shaper with 1 us peaking. A
 two-stage continuous-time discriminator compares the shaper output with a
 threshold, and a 6-bit current-steering trim DAC at the discriminator input
 removes the channel's offset. The DAC code is found at start-up by a binary
-search in SystemVerilog.
+search in SystemVerilog. For high count rates a pulse stretcher gates the
+shaper's baseline holder while a pulse is present and, in the baseline
+restorer mode, resets both shaper stages shortly after each crossing.
 
 ```
  strip ── input_pad ── csa ── out ──> shaper ── sh ──> trim_dac ── inp/inn ──> discriminator ── hit
@@ -27,54 +29,71 @@ the trim DAC and the discriminator on their transistor schematics.
 ## Results
 
 The figures come from the CI run `signoff run signoff/channel.toml` at commit
-867ceda (a fresh clone with an empty HOME; the run of the tree committed as
-d868966 gave the same figures, file for file), on the extracted input pad and CSA
+9c1aa13 (a fresh clone with an empty HOME), on the extracted input pad and CSA
 (capacitance only) and the transistor schematics of the other cells;
 signoff's table labels them "on the schematic" for that reason. Limits are
-the specification's. Both configurations end in SIGNOFF PASS. Items outside
-the specification's rows that are not met are listed in `signoff/pending`
-with their reason. The datasheet, `doc/datasheet.rst`, gives the pins, the
-configuration register, the start-up sequence, these figures and the main
-curves, and `doc/design_note.rst` works the noise budget term by term.
+the specification's, or the project's own where marked. Both configurations
+end in SIGNOFF PASS. Items that are not met or not built are listed in
+`signoff/pending` with their reason. The datasheet, `doc/datasheet.rst`,
+gives the pins, the modes, the configuration register, the start-up
+sequence, these figures and the main curves, and `doc/design_note.rst` works
+the noise budget term by term.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| ENC, 1 nA (e rms) | at most 150 | 133.9 | 126.1 | 137.2 | 136.2 |
+| ENC, 1 nA (e rms) | at most 150 | 133.9 | 126.2 | 137.2 | 136.2 |
 | ENC, 0.1 nA (e rms, stretch) | at most 80 | 64.4 | | | |
 | peaking code chosen by the bench | | 2 | 0 | 0 | 3 |
-| shaper peak, 2200 e (mV) | 200 to 500 | 330.7 | 283.5 | 290.7 | 377.3 |
-| peaking time (us) | 0.8 to 1.3 | 1.059 | 0.980 | 1.039 | 0.979 |
-| baseline 8 us after a hit (mV) | at most 5 | 0.20 | 0.37 | 0.03 | 0.50 |
-| undershoot (% of peak) | at most 5 | 0.003 | 0.000 | 0.010 | 0.009 |
-| power, idle (mW) | at most 1.7 | 1.323 | | | |
+| shaper peak, 2200 e (mV) | 200 to 500 | 330.5 | 283.3 | 290.5 | 377.2 |
+| peaking time (us) | 0.8 to 1.3 | 1.055 | 0.986 | 1.043 | 0.976 |
+| baseline 8 us after a hit (mV) | at most 5 | 0.20 | 0.38 | 0.03 | 0.50 |
+| undershoot (% of peak) | at most 5 | 0.000 | 0.000 | 0.010 | 0.006 |
+| power, idle (mW) | at most 1.7 | 1.345 | | | |
 | trim range (mV each side) | at least 60 | 61.50 | 61.60 | 61.54 | 61.34 |
 | trim step (mV) | at most 2 | 1.952 | 1.956 | 1.954 | 1.947 |
-| untrimmed offset inside the range (mV), 20 samples | at least 0 | 48.7 (least) | | | |
+| untrimmed offset inside the range (mV), 20 samples | at least 0 | 54.7 (least) | | | |
 | offset after trim (mV), 20 samples | at most 6 (3 stretch) | 1.29 (worst) | | | |
-| signed offset after trim, mean of 20 samples (mV, own row) | within 0.488 | 0.19 | | | |
+| signed offset after trim, mean of 20 samples (mV, own row) | within 0.488 | 0.39 | | | |
 | hits missed or counted twice | 0 | 0 | 0 | 0 | 0 |
-| smallest phase margin (deg) | at least 60 | 70.2 | 67.6 | 70.7 | 68.3 |
-| start-up to the baseline held within 2 mV (ms) | at most 10 | 1.04 | 2.53 | 6.22 | 3.38 |
+| smallest phase margin, restore state included (deg) | at least 60 | 69.9 | 67.6 | 69.6 | 65.3 |
+| start-up to the baseline held within 2 mV (ms) | at most 10 | 1.56 | 2.53 | 6.23 | 3.37 |
 | saturation margin of every tail, mirror and load (mV, own row) | at least 50 | 73.2 | 54.3 | 67.1 | 56.6 |
-| model ENC against transistors (%) | at most 15 | 2.98 | | 3.54 | |
+| model ENC against transistors, 1 nA (%) | at most 15 (5 own) | 0.01 | | 0.08 | |
+| model ENC against transistors, 0.1 nA (%, own row) | at most 5 | 0.13 | | 0.24 | |
+| time over threshold, 10 keV, restore on (us, own row) | at most 1.3 | 0.85 | 0.88 | 0.97 | 0.81 |
+| time over threshold, 10 keV, gate only (us, printed) | | 2.60 | 2.30 | 2.41 | 2.47 |
+| edges of a baseline pushed under the threshold, restore on (own row) | at most 2 | 2 | 2 | 2 | 2 |
+| rate bench, hits missed or extra, gate / restore (own row) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| level between pulses at 100 kHz, gate only (mV, own row, model) | at most 5 | 3.18 | 2.98 | 2.19 | 3.60 |
+| level between pulses at 100 kHz, restore on (mV, own row, model) | at most 5 | 0.47 | 1.39 | 0.71 | 1.65 |
+| true rate at 10 % loss, gate only / restore on (kHz, model) | | 39.1 / 68.0 | 43.9 / 64.5 | 42.1 / 58.6 | 41.3 / 72.5 |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
-| stock flow: setup slack, hold slack (ns), routing violations | at least 0, 0, at most 0 | 99.38, 0.215, 0 | | | |
+| stock flow: setup slack, hold slack (ns), routing violations | at least 0, 0, at most 0 | 99.38, 0.218, 0 | | | |
 
-The model row compares the Python model with the transistors at the same
-corner (model bench). The logic rows have no analog corner: the flow times
-the search at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate. The trim
-rows run 20 fixed-seed mismatch samples at tt with the search in the loop;
-every other row runs without mismatch at the corner given. The noise, pulse
-and channel benches first choose the peaking code whose peaking time lies
-nearest 1.0 us at their corner. The four planted faults are caught: the
-layout fault (the replica's gate on the input) by LVS of the CSA in the front
-end's configuration, the converter's reference tap by the trim-step row
-(3.93 mV), the pole-zero capacitor bus (half of ``Cp``) by the ENC row
-(155.2 to 166.1 e), and the search's majority slip by the logic bench (1050
-failures). A run of the model bench at tt on a copy with the pole-zero fault
-applied moved the model's ENC from 129.9 to 150.1 e and the gain from 150.0
-to 80.5 uV per electron, because the model takes both from the faulty
-shaper.
+The model rows compare the Python model with the transistors at the same
+corner (model bench); the level and rate rows come from the rate model,
+whose pulses, timers, holder and noise are simulated at the corner (rate
+model bench). The rate bench counts a seeded train of 30 hits at 100 kHz
+(4, 8 and 10 keV) on the transistors, edge for edge against an event model
+built from isolated hits of the same run; at ff_hot in restore mode one hit
+arrived late in a restore and gave a smaller pulse after it, an edge that
+the bench lists and does not judge. The logic rows have no analog corner:
+the flow times the search at ss_100C_1v60 and ff_n40C_1v95 with a 5 %
+derate. The trim rows run 20 fixed-seed mismatch samples at tt with the
+search in the loop; every other row runs without mismatch at the corner
+given. The noise, pulse and channel benches first choose the peaking code
+whose peaking time lies nearest 1.0 us at their corner. Every locked row
+holds with the gate enabled, the register's reset value, and the noise row
+with the restore switches in place. The five planted faults are caught: the
+layout fault (the replica's gate on the input) by LVS of the CSA in the
+front end's configuration, the converter's reference tap by the trim-step
+row (3.93 mV), the pole-zero capacitor bus (half of `Cp`) by the shaper peak
+(152.9 mV at ss_cold), the stretcher's bypassed quiet timer by the stuck
+baseline row (9 edges at tt), and the search's majority slip by the logic
+bench (1050 failures). An earlier run of the model bench at tt on a copy
+with the pole-zero fault applied moved the model's ENC from 129.9 to
+150.1 e and the gain from 150.0 to 80.5 uV per electron, because the model
+takes both from the faulty shaper.
 
 ## Strip leakage
 
@@ -107,19 +126,20 @@ failed is on the pending list.
     make test       # the logic bench of the search and the tests of the bench scripts and the model
 
 `make signoff` runs both configurations whole. `.ci/run` does all of this
-from a clean tree; in a fresh clone with an empty HOME at commit 867ceda it
-took 17 min 50 s of wall time and 101 min 46 s of CPU (user) on 8 cores,
-the stock flow of the search included. The long runs outside CI (`make runs`, and its parts
-`runs-leakage`, `runs-startup-mismatch`, `runs-pz-mismatch`,
-`runs-crossings`, `runs-trim100`) and their results are described in
-`doc/runs.rst`. After a circuit change, `tools/nodeset.py` rewrites the
+from a clean tree; in a fresh clone with an empty HOME at commit 9c1aa13 it
+took 20 min 44 s of wall time and 131 min 40 s of CPU (user, and 2 min 22 s
+of system time) on 8 cores, the stock flow of the search included. The
+long runs outside CI (`make runs`, and its parts `runs-leakage`,
+`runs-startup-mismatch`, `runs-pz-mismatch`, `runs-crossings`,
+`runs-trim100`, `runs-rate-long`, `runs-leakage-blr`, `runs-search-beam`)
+and their results are described in `doc/runs.rst`. After a circuit change, `tools/nodeset.py` rewrites the
 operating-point guesses in `spice/channel.nodeset` that every bench includes.
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
-| `cells/` | the five leaf cells as xschem schematics, the sources of the circuits (no generator) |
+| `cells/` | the six leaf cells as xschem schematics, the sources of the circuits (no generator) |
 | `layout/` | Magic scripts of the input pad and the CSA |
 | `spice/` | the channel, joining the cells, and its operating-point guesses |
 | `rtl/` | `trim_search` and its `d_cosim` wrapper |
@@ -127,8 +147,8 @@ operating-point guesses in `spice/channel.nodeset` that every bench includes.
 | `runs/` | decks and configuration of the long runs outside CI |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | Icarus testbench and reset test of the search, unit tests of the scripts, planted faults |
-| `model/` | noise and error model in Python: ENC terms, threshold scans, spectra, the search in noise |
-| `tools/` | netlister, layout builder, layout pictures, operating-point guesses, the model's synthetic cases |
+| `model/` | noise and error model in Python: ENC terms, threshold scans, spectra, the search in noise, the CSA's decay, count rate and the level between pulses |
+| `tools/` | netlister, layout builder, layout pictures, operating-point guesses, the model's synthetic cases, the rate bench's hit train, the datasheet's plots |
 | `doc/` | design review, layout, long runs, design failure notes, the model |
 
 ## Cells
