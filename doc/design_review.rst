@@ -597,7 +597,10 @@ that column means the fix or the covering run does not exist yet.
      - The rate bench predicts every edge from the superposed single-hit
        waveforms through the stretcher's rules with the measured timer
        values.
-     - rate bench at every corner, with the tests of its event model
+     - rate bench at every corner in each mode, with the tests of its
+       event model (0 hits missed or extra; at ff_hot in restore mode one
+       hit arrived late in a restore and gave a smaller pulse after it,
+       an edge that the bench lists and does not judge)
    * - V5
      - In silicon a tail crosses the threshold at 90 to 116 mV/us against
        21 mV rms of noise, and 2 to 5 % of hits give two edges of ``hit``.
