@@ -62,16 +62,21 @@ def channel(train, restore, end=115e-6, drop=None, switch=50e-6):
     return np.column_stack([value for column in merged for value in (time, column)])
 
 
-def run_count(folder, restore, train=TRAIN):
+def printed_figures(function, *arguments):
+    """The figures that a bench function prints as name = value."""
     output = io.StringIO()
     with contextlib.redirect_stdout(output):
-        rate_count.count(folder, train, restore, SUPPLY)
+        function(*arguments)
     values = {}
     for line in output.getvalue().splitlines():
         if "=" in line and not line.startswith("#"):
             name, value = line.split("=")
             values[name.strip()] = float(value)
     return values
+
+
+def run_count(folder, restore, train=TRAIN):
+    return printed_figures(rate_count.count, folder, train, restore, SUPPLY)
 
 
 class Count(unittest.TestCase):

@@ -1,5 +1,3 @@
-import contextlib
-import io
 import math
 import os
 import sys
@@ -11,7 +9,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "benches"))
 import rate_model  # noqa: E402
 from benchlib import MeasurementError  # noqa: E402
-from tests.python.test_rate_count import channel  # noqa: E402
+from tests.python.test_rate_count import channel, printed_figures  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 TRAIN = os.path.join(ROOT, "benches", "rate_train.csv")
@@ -66,15 +64,7 @@ class Analysis(unittest.TestCase):
                          "level_rates": (0.0, 100e3), "duration": 0.4e-3}
 
     def run_analysis(self, log=LOG):
-        output = io.StringIO()
-        with contextlib.redirect_stdout(output):
-            rate_model.analyse(ROOT, self.folder, log, self.settings)
-        values = {}
-        for line in output.getvalue().splitlines():
-            if "=" in line and not line.startswith("#"):
-                name, value = line.split("=")
-                values[name.strip()] = float(value)
-        return values
+        return printed_figures(rate_model.analyse, ROOT, self.folder, log, self.settings)
 
     def test_figures_and_curves(self):
         values = self.run_analysis()
